@@ -1,0 +1,90 @@
+ring_free: free-running divider frequency over the tuning code
+* ============================================================================
+* ring_free.spice   free-running ring frequency at codes 0, 64 and 127
+* ============================================================================
+
+.param code = 64
+.param ramp = 5n
+
+* ---------------------------------------------------------------- supplies
+* One source per block, so the supply current of each is read apart
+vring  vdd_ring  0 pwl 0 0 {ramp} {vdd}
+vbal   vdd_bal   0 pwl 0 0 {ramp} {vdd}
+vdac   vdd_dac   0 pwl 0 0 {ramp} {vdd}
+vref   vdd_ref   0 pwl 0 0 {ramp} {vdd}
+iref   vdd_ref   iref pwl 0 0 {ramp} 20u
+
+* ---------------------------------------------------------------- code pins
+vc6 code6 0 pwl 0 0 {ramp} {vdd*(floor(code/64)  - 2*floor(code/128))}
+vc5 code5 0 pwl 0 0 {ramp} {vdd*(floor(code/32)  - 2*floor(code/64))}
+vc4 code4 0 pwl 0 0 {ramp} {vdd*(floor(code/16)  - 2*floor(code/32))}
+vc3 code3 0 pwl 0 0 {ramp} {vdd*(floor(code/8)   - 2*floor(code/16))}
+vc2 code2 0 pwl 0 0 {ramp} {vdd*(floor(code/4)   - 2*floor(code/8))}
+vc1 code1 0 pwl 0 0 {ramp} {vdd*(floor(code/2)   - 2*floor(code/4))}
+vc0 code0 0 pwl 0 0 {ramp} {vdd*(floor(code/1)   - 2*floor(code/2))}
+
+* ---------------------------------------------------------------- blocks
+xdac  iref code6 code5 code4 code3 code2 code1 code0 itune iinj ib_lna ib_bal ib_mix
++     vdd_dac 0 bias_dac
+xring inj itune iinj ring vdd_ring 0 ring_div
+xbal  ring lop lon vdd_bal 0 div_balun
+
+* ---------------------------------------------------------------- loads
+* LNA output impedance, no tone
+rsrc  inj 0 500
+
+* Mixer doubler gates, 40 fF each (load estimate)
+clop  lop 0 40f
+clon  lon 0 40f
+
+* Diodes of the other blocks' bias inputs
+xlna  ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xbld  ib_bal ib_bal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+.control
+save v(ring) v(lop) v(lon) i(vring) i(vbal) i(vdac) v(vdd_ring)
+
+* ---------------------------------------------------------------- code sweep
+* Windows open at 150 ns, once the DAC reference has settled
+foreach c 0 64 127
+  alterparam code = $c
+  reset
+  tran 4p 200n
+  let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
+  meas tran tfirst when v(ring)=$&half rise=1 td=150n
+  meas tran tlast when v(ring)=$&half rise=25 td=150n
+  meas tran iring avg i(vring) from=150n to=200n
+  meas tran ibal avg i(vbal) from=150n to=200n
+  meas tran idac avg i(vdac) from=150n to=200n
+  let f2 = 2 * 24 / (tlast - tfirst) / 1e6
+  set f2_$c = "$&f2"
+  if $c = 64
+    meas tran lop_max max v(lop) from=150n to=200n
+    meas tran lop_min min v(lop) from=150n to=200n
+    meas tran lon_max max v(lon) from=150n to=200n
+    meas tran lon_min min v(lon) from=150n to=200n
+    let lop_mid = 0.5 * (lop_max + lop_min)
+    let lon_mid = 0.5 * (lon_max + lon_min)
+    meas tran tlop when v(lop)=$&lop_mid rise=1 td=150n
+    let tfrom = tlop - 200e-12
+    meas tran tlon when v(lon)=$&lon_mid fall=1 td=$&tfrom
+    let lop_pp_mv  = (lop_max - lop_min) * 1e3
+    let lon_pp_mv  = (lon_max - lon_min) * 1e3
+    let lo_skew_ps = (tlon - tlop) * 1e12
+    let i_ring_ua  = -iring * 1e6
+    let i_balun_ua = -ibal * 1e6
+    let i_dac_ua   = -idac * 1e6
+    print i_ring_ua i_balun_ua i_dac_ua lop_pp_mv lon_pp_mv lo_skew_ps
+  end
+  destroy all
+end
+
+* ---------------------------------------------------------------- figures
+let f2_code0_mhz   = $f2_0
+let f2_code64_mhz  = $f2_64
+let f2_code127_mhz = $f2_127
+let lsb_mhz        = (f2_code127_mhz - f2_code0_mhz) / 127
+print f2_code0_mhz f2_code64_mhz f2_code127_mhz lsb_mhz
+.endc
+.end

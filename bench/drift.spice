@@ -1,0 +1,73 @@
+drift: free-running divider drift over temperature at a fixed code
+* ============================================================================
+* drift.spice   free-running divider drift from -20 to 70 C
+* ============================================================================
+
+.param code = 64
+.param ramp = 5n
+
+* ---------------------------------------------------------------- supplies
+vring  vdd_ring  0 pwl 0 0 {ramp} {vdd}
+vbal   vdd_bal   0 pwl 0 0 {ramp} {vdd}
+vdac   vdd_dac   0 pwl 0 0 {ramp} {vdd}
+vref   vdd_ref   0 pwl 0 0 {ramp} {vdd}
+iref   vdd_ref   iref pwl 0 0 {ramp} 20u
+
+* ---------------------------------------------------------------- code pins
+vc6 code6 0 pwl 0 0 {ramp} {vdd*(floor(code/64)  - 2*floor(code/128))}
+vc5 code5 0 pwl 0 0 {ramp} {vdd*(floor(code/32)  - 2*floor(code/64))}
+vc4 code4 0 pwl 0 0 {ramp} {vdd*(floor(code/16)  - 2*floor(code/32))}
+vc3 code3 0 pwl 0 0 {ramp} {vdd*(floor(code/8)   - 2*floor(code/16))}
+vc2 code2 0 pwl 0 0 {ramp} {vdd*(floor(code/4)   - 2*floor(code/8))}
+vc1 code1 0 pwl 0 0 {ramp} {vdd*(floor(code/2)   - 2*floor(code/4))}
+vc0 code0 0 pwl 0 0 {ramp} {vdd*(floor(code/1)   - 2*floor(code/2))}
+
+* ---------------------------------------------------------------- blocks
+xdac  iref code6 code5 code4 code3 code2 code1 code0 itune iinj ib_lna ib_bal ib_mix
++     vdd_dac 0 bias_dac
+xring inj itune iinj ring vdd_ring 0 ring_div
+xbal  ring lop lon vdd_bal 0 div_balun
+
+* ---------------------------------------------------------------- loads
+* LNA output impedance, no tone
+rsrc  inj 0 500
+
+* Mixer doubler gates, 40 fF each (load estimate)
+clop  lop 0 40f
+clon  lon 0 40f
+
+* Diodes of the other blocks' bias inputs
+xlna  ib_lna ib_lna 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xbld  ib_bal ib_bal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+
+.control
+save v(ring) v(vdd_ring)
+
+* ---------------------------------------------------------------- temperature sweep
+* The corner's temperature is overridden here. The option must follow reset,
+* because reset reloads the corner's .temp line. Windows open at 150 ns, once
+* the DAC reference has settled.
+let k = 0
+foreach t -20 27 70
+  reset
+  option temp = $t
+  tran 4p 200n
+  let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
+  meas tran tfirst when v(ring)=$&half rise=1 td=150n
+  meas tran tlast when v(ring)=$&half rise=25 td=150n
+  let f2 = 2 * 24 / (tlast - tfirst) / 1e6
+  set f2_$&k = "$&f2"
+  destroy all
+  let k = k + 1
+end
+
+* ---------------------------------------------------------------- figures
+compose f2_all values $f2_0 $f2_1 $f2_2
+let f2_cold_mhz = f2_all[0]
+let f2_room_mhz = f2_all[1]
+let f2_hot_mhz  = f2_all[2]
+let drift_pct = (vecmax(f2_all) - vecmin(f2_all)) / f2_room_mhz * 100
+print f2_cold_mhz f2_room_mhz f2_hot_mhz drift_pct
+.endc
+.end

@@ -1,0 +1,65 @@
+==========================
+Lirlock design failures
+==========================
+
+Each failure met in design is kept here with its cause and its fix, by block.
+
+1. Coil model
+=============
+
+1.1 Decks stopped on an undefined pi
+   ngspice defines no ``pi`` in ``.param`` expressions, so every deck that included the coil model failed. The series resistance is now written with the number itself.
+
+2. LNA
+======
+
+2.1 Shunt MIM over half of Ct
+   The first M1 (120 um) needed 0.2 pF of gate-to-source MIM to reach Ct, which is 55% of Ct and over the half that the MIM's 11.5% corner spread allows. M1 was widened to 200 um, whose own 0.28 pF leaves 85 fF of MIM with Ls at 0.8 nH.
+
+3. RF balun
+===========
+
+3.1 Phase error of 12.5 degrees
+   The drain pole delayed outn against outp. A 40 fF MIM on the source node gives outp the same time constant, and the typical error fell to 0.3 degrees.
+
+3.2 Bias current of 0.42 mA instead of 0.6 mA
+   The replica diode was 1:20 of M1 while the current ratio was 1:30. The diode is now 1:30, with its resistor at 30 times RS.
+
+3.3 Gain stuck near 2 dB
+   With loads near 300 ohm a wider M1 added more capacitance than gm. RD and RS were raised to about 700 and 780 ohm, which gives 2.9 dB.
+
+4. Subharmonic mixer
+====================
+
+4.1 Weak 2f content from a square LO
+   A square LO on the doubler gates left the tail current flat with 100 ps dips, so A was 5.5 mV. An RC low-pass at each doubler gate rounds the LO and brings the 2f tail current to about 0.8 of its mean.
+
+4.2 Gain stalled by the RF pair's output resistance
+   At minimum length, drain-induced barrier lowering made the pair's output resistance comparable to RL, and A stalled at 11 to 18 mV as RL grew. M5 and M6 use L 0.25.
+
+4.3 Drains out of headroom at ss_cold
+   With RL at 29 kohm the drains fell to 0.38 V at ss_cold and A dropped to 11.6 mV. RL was cut to 25 kohm.
+
+4.4 Time constant hidden by start-up
+   A fit of the filter's time constant to the conversion run failed at ss_cold, where bias start-up and common-mode settling overlap. The leakage bench now injects a differential 1 uA step after settling and fits that instead.
+
+5. Whole circuit
+================
+
+5.1 Search probe that never crossed zero
+   The LO balun's two outputs sit at different DC levels, so the differential LO never crossed zero and the code search found no edge. The search and the lock extractor now cross the LO at its own mean.
+
+5.2 Search several codes off the centre
+   The ring's frequency bows against the code, so a straight line through codes 0 and 127 landed four codes high, 15 MHz from 2.44 GHz against a 4.2 MHz LSB, and the run failed as it must. The search now interpolates inside a shrinking bracket for up to four steps before the neighbour comparison.
+
+5.3 Lock 340 to 420 ns after the supply ramp
+   The LNA's 20 uA gate feed must charge its 4 pF DC block, so the LNA reaches full current about 400 ns after the ramp and the divider locks late. The window before the step then ended under 830 ns after lock. The step was moved to 1.35 us and the power bench averages from 500 ns. A faster LNA start-up (a larger gate feed current) would shorten every whole-circuit run.
+
+5.4 Step near zero at the first tap
+   With the ring node tapped at the injected stage's output, theta sat near an extremum of the phase detector's cosine, and the settled output moved by 0.01 mV/MHz between -8 and +8 MHz. Runs of all three taps with both RF polarities gave +1.16 mV/MHz at the tap n3 with the RF pair driven directly, so that tap was chosen.
+
+5.5 Tuning range missed at the slow corners
+   At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2277 and 2011 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
+
+5.6 Ring frequency spread under mismatch
+   In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.

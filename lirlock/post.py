@@ -1,0 +1,147 @@
+# ============================================================================
+# post.py   figures of the whole-circuit benches from their records
+# ============================================================================
+
+import argparse
+import math
+import os
+import sys
+
+from lirlock import measure
+
+RECORD = "record.txt"
+SETTLE_S = 830e-9
+WAVE = "wave.txt"
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# ----------------------------------------------------------------------------
+# Shared steps
+# ----------------------------------------------------------------------------
+
+def load(directory):
+    record = measure.read_record(os.path.join(directory, RECORD))
+    wave = measure.read_wrdata(os.path.join(directory, WAVE))
+    if "lo" not in wave:
+        raise measure.MeasureError(f"{WAVE} has no column lo")
+
+    # The LO balun's outputs sit at different DC levels, so the LO is crossed at its late mean
+    late = wave["time"] >= wave["time"][-1] - measure.DRIFT_SPAN_S
+    wave["lo"] = wave["lo"] - wave["lo"][late].mean()
+    return record, wave
+
+
+def field(record, name):
+    if name not in record:
+        raise measure.MeasureError(f"{RECORD} has no {name}")
+    return record[name]
+
+
+def centring(record):
+    error = measure.check_centring(
+        field(record, "code"),
+        field(record, "f2_code_hz"),
+        field(record, "f2_code0_hz"),
+        field(record, "f2_code127_hz"),
+        field(record, "target_hz"),
+    )
+    emit("code", field(record, "code"))
+    emit("centre_error_mhz", error / 1e6)
+    emit("lsb_mhz", abs(field(record, "f2_code127_hz") - field(record, "f2_code0_hz")) / 127 / 1e6)
+
+
+def tone_of(record):
+    f_tone = field(record, "f_tone_hz")
+    step_hz = record.get("step_hz", 0.0)
+    step_time = record.get("step_time_s", math.inf)
+    ramp = record.get("ramp_s", 0.0)
+    return lambda time: measure.tone_cycles(time, f_tone, step_hz, step_time, ramp)
+
+
+def budget_inputs(record, wave, start, stop):
+    """Tone amplitudes along the path, beside the row figures."""
+    f_tone = field(record, "f_tone_hz")
+    time = wave["time"]
+    amplitude = {}
+    for column in ("port", "rf", "inj"):
+        if column in wave:
+            amplitude[column] = measure.tone_amplitude(time, wave[column], f_tone, start, stop)
+            emit(f"{column}_mv", amplitude[column] * 1e3)
+    if amplitude.get("port", 0) > 0 and "rf" in amplitude:
+        emit("lna_gain_db", 20 * math.log10(amplitude["rf"] / amplitude["port"]))
+    emit("f_lo_mhz", measure.ring_frequency(time, wave["lo"], start, stop) / 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def chain(directory):
+    record, wave = load(directory)
+    centring(record)
+    time = wave["time"]
+    tone = tone_of(record)
+    emit("drift_cycles", measure.drift_cycles(time, wave["lo"], tone))
+
+    before = (field(record, "before_start_s"), field(record, "before_stop_s"))
+    after = (field(record, "after_start_s"), field(record, "after_stop_s"))
+    locked = measure.lock_time(time, wave["lo"], tone, before[1])
+    emit("lock_time_ns", locked * 1e9)
+    if before[1] - locked < SETTLE_S:
+        raise measure.MeasureError(
+            f"the window before the step ends {(before[1] - locked) * 1e9:.0f} ns after lock, "
+            f"under the {SETTLE_S * 1e9:.0f} ns that the slow filter needs")
+    if "vout" not in wave:
+        raise measure.MeasureError(f"{WAVE} has no column vout")
+    step = measure.baseband_step(time, wave["vout"], before, after)
+    emit("step_mv", step * 1e3)
+    emit("gain_mv_per_mhz", step * 1e3 / (field(record, "step_hz") / 1e6))
+    emit("vout_before_mv", measure.window_mean(time, wave["vout"], *before) * 1e3)
+    budget_inputs(record, wave, *before)
+
+
+def lock(directory):
+    record, wave = load(directory)
+    centring(record)
+    emit("drift_cycles", measure.drift_cycles(wave["time"], wave["lo"], tone_of(record)))
+    emit("offset_mhz", (field(record, "f_tone_hz") - field(record, "f2_code_hz")) / 1e6)
+    stop = wave["time"][-1]
+    if "vout" in wave:
+        emit("vout_mv", measure.window_mean(wave["time"], wave["vout"], stop - 200e-9, stop) * 1e3)
+    budget_inputs(record, wave, stop - 200e-9, stop)
+
+
+def leak(directory):
+    record, wave = load(directory)
+    centring(record)
+    if "port" not in wave:
+        raise measure.MeasureError(f"{WAVE} has no column port")
+    time = wave["time"]
+    start, stop = field(record, "window_start_s"), time[-1]
+    f_lo = measure.ring_frequency(time, wave["lo"], start, stop)
+    amplitude = measure.tone_amplitude(time, wave["port"], 2 * f_lo, start, stop)
+    emit("f_lo_mhz", f_lo / 1e6)
+    emit("lo_dbm", measure.dbm_into(amplitude))
+
+
+BENCHES = {"chain": chain, "lock": lock, "leak": leak}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Figures of a whole-circuit bench.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args.dir)
+    except measure.MeasureError as error:
+        print(f"{args.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
