@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A binary search cannot fail. Where 2.44 GHz lies outside the DAC range it stops at an end code, and every row then passes about an out-of-band centre.
      - Search by codes 0 and 127, interpolation and a neighbour comparison. The run fails at an end code or with the centre more than one LSB from 2.44 GHz.
-     - centre_error_mhz printed by chain, lock and leak. Tests of the centring check at both end codes and beyond one LSB.
+     - centre_error_mhz printed by chain, lock and leak. Tests of the centring check at both end codes and beyond one LSB. In the sign-off run the search stops at code 127 at ss_hot and ss_cold, and at an end code in half of the leakage mismatch samples, and every such run fails with the reason printed.
    * - R5
      - high
      - The step is -A sin(theta) dphi, so the planned theta of 90 degrees gives the wrong sign.
@@ -75,4 +75,4 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
      - The case held in a changed form. The DAC now carries a supply-tracking current from a poly resistor, which overcorrects: at ss_hot and ss_cold (1.62 V) code 127 reaches only 2277 and 2011 MHz, while at ff 1.62 V and ss 1.98 V the range covers 2.44 GHz. The span must be sized from ring runs at all eight corners, with the tracking current taken from a source that does not follow the resistor corner. Open.
-     - The ring free-running bench of the block design runs, at the four locked corners and the four crossings. The code search fails at both ss corners in every whole-circuit bench, which the open list names. Rows for the frequencies of codes 0 and 127 at the crossings follow with the fix.
+     - The ring free-running bench of the block design runs (bench/block/ring.toml), at the four locked corners and the four crossings. The code search fails at both ss corners in every whole-circuit bench, which the open list names. Rows for the frequencies of codes 0 and 127 at the crossings follow with the fix.

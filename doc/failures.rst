@@ -43,23 +43,47 @@ Each failure met in design is kept here with its cause and its fix, by block.
 4.4 Time constant hidden by start-up
    A fit of the filter's time constant to the conversion run failed at ss_cold, where bias start-up and common-mode settling overlap. The leakage bench now injects a differential 1 uA step after settling and fits that instead.
 
-5. Whole circuit
+5. Ring divider, its balun and the bias DAC
+==========================================
+
+5.1 Frequency barely following itune
+   With wide starving devices (8/0.5) the charge of their source nodes set the edges, so the frequency followed itune only as about I^0.25, with a fast low-swing mode at ff. The starving devices are now 0.5/0.25.
+
+5.2 DAC compressed at ss_cold and 1.62 V
+   PMOS units of 1/1 at 5 uA needed 1.3 to 1.4 V of gate drive there and pushed the NMOS mirrors into triode. The units are now PMOS 4/1 and NMOS 2/1.
+
+5.3 DAC reference settling over 400 ns
+   DAC units 2 um long made the reference node slow. Shorter units bring it to 120 ns, and the ring benches measure from 150 ns.
+
+5.4 Ring stalled at ff_cold
+   The ring sat at its DC point while the DAC started and only restarted once itune rose. The benches measure after that start.
+
+5.5 Lock range of only 17 MHz each side
+   Stage 1's own starving device at full strength shared the fall with M15. It is now weak (0.42/1), so M15 sets that fall and the range doubled.
+
+5.6 Control-block traps
+   In the ngspice control block, max() picks up a two-argument function from the kit's models, so vecmax and vecmin are used. An option temp line must follow reset, which reloads the corner's temperature.
+
+6. Whole circuit
 ================
 
-5.1 Search probe that never crossed zero
+6.1 Search probe that never crossed zero
    The LO balun's two outputs sit at different DC levels, so the differential LO never crossed zero and the code search found no edge. The search and the lock extractor now cross the LO at its own mean.
 
-5.2 Search several codes off the centre
+6.2 Search several codes off the centre
    The ring's frequency bows against the code, so a straight line through codes 0 and 127 landed four codes high, 15 MHz from 2.44 GHz against a 4.2 MHz LSB, and the run failed as it must. The search now interpolates inside a shrinking bracket for up to four steps before the neighbour comparison.
 
-5.3 Lock 340 to 420 ns after the supply ramp
+6.3 Lock 340 to 420 ns after the supply ramp
    The LNA's 20 uA gate feed must charge its 4 pF DC block, so the LNA reaches full current about 400 ns after the ramp and the divider locks late. The window before the step then ended under 830 ns after lock. The step was moved to 1.35 us and the power bench averages from 500 ns. A faster LNA start-up (a larger gate feed current) would shorten every whole-circuit run.
 
-5.4 Step near zero at the first tap
+6.4 Step near zero at the first tap
    With the ring node tapped at the injected stage's output, theta sat near an extremum of the phase detector's cosine, and the settled output moved by 0.01 mV/MHz between -8 and +8 MHz. Runs of all three taps with both RF polarities gave +1.16 mV/MHz at the tap n3 with the RF pair driven directly, so that tap was chosen.
 
-5.5 Tuning range missed at the slow corners
+6.5 Tuning range missed at the slow corners
    At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2277 and 2011 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
 
-5.6 Ring frequency spread under mismatch
+6.6 Ring frequency spread under mismatch
    In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.
+
+6.7 Typical chain run over 10 minutes of CPU
+   One typical chain run takes 11 min 5 s of CPU. Most of it is start-up: the front end settles for about 400 ns, so each of the five search transients runs 460 ns, and the main run lasts 2.07 us because the window before the step must end 830 ns after a lock that comes 300 to 420 ns after the ramp. A faster LNA start-up would let the search transients stop near 150 ns and the step move back to about 1 us, which brings the run near 6.5 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups as well.
