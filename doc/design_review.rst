@@ -74,5 +74,5 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R12
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
-     - The case held in a changed form. The DAC now carries a supply-tracking current from a poly resistor, which overcorrects: at ss_hot and ss_cold (1.62 V) code 127 reaches only 2277 and 2011 MHz, while at ff 1.62 V and ss 1.98 V the range covers 2.44 GHz. The span must be sized from ring runs at all eight corners, with the tracking current taken from a source that does not follow the resistor corner. Open.
+     - The case held in a changed form. The DAC now carries a supply-tracking current from a poly resistor, which overcorrects: at ss_hot and ss_cold (1.62 V) code 127 reaches only 2327 and 2067 MHz in the sign-off run, while at ff 1.62 V and ss 1.98 V the range covers 2.44 GHz (at ff_cold_low code 127 reaches 2488 MHz, 12 MHz short of the 2.50 GHz budget edge). The span must be sized from ring runs at all eight corners, with the tracking current taken from a source that does not follow the resistor corner. Open.
      - The ring free-running bench of the block design runs (bench/block/ring.toml), at the four locked corners and the four crossings. The code search fails at both ss corners in every whole-circuit bench, which the open list names. Rows for the frequencies of codes 0 and 127 at the crossings follow with the fix.

@@ -80,7 +80,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    With the ring node tapped at the injected stage's output, theta sat near an extremum of the phase detector's cosine, and the settled output moved by 0.01 mV/MHz between -8 and +8 MHz. Runs of all three taps with both RF polarities gave +1.16 mV/MHz at the tap n3 with the RF pair driven directly, so that tap was chosen.
 
 6.5 Tuning range missed at the slow corners
-   At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2277 and 2011 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
+   At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2327 and 2067 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
 
 6.6 Ring frequency spread under mismatch
    In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.
