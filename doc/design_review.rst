@@ -35,7 +35,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A binary search cannot fail. Where 2.44 GHz lies outside the DAC range it stops at an end code, and every row then passes about an out-of-band centre.
      - Search by codes 0 and 127, interpolation and a neighbour comparison. The run fails at an end code or with the centre more than one LSB from 2.44 GHz.
-     - centre_error_mhz printed by chain, lock and leak. Tests of the centring check at both end codes and beyond one LSB. In the sign-off run the search stops at code 127 at ss_hot and ss_cold, and at an end code in half of the leakage mismatch samples, and every such run fails with the reason printed.
+     - centre_error_mhz printed by chain, lock and leak. Tests of the centring check at both end codes and beyond one LSB. In the sign-off run the search stops at code 127 at ss_hot and ss_cold, and at an end code in two of the ten leakage mismatch samples, and every such run fails with the reason printed.
    * - R5
      - high
      - The step is -A sin(theta) dphi, so the planned theta of 90 degrees gives the wrong sign.

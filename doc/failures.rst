@@ -83,7 +83,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2327 and 2067 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
 
 6.6 Ring frequency spread under mismatch
-   In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.
+   In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz with the DAC as first sized. With the re-centred DAC, two of the ten samples in the sign-off run still find no centring code. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.
 
 6.7 Typical chain run over 10 minutes of CPU
    One typical chain run takes 11 min 5 s of CPU. Most of it is start-up: the front end settles for about 400 ns, so each of the five search transients runs 460 ns, and the main run lasts 2.07 us because the window before the step must end 830 ns after a lock that comes 300 to 420 ns after the ramp. A faster LNA start-up would let the search transients stop near 150 ns and the step move back to about 1 us, which brings the run near 6.5 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups as well.
