@@ -163,6 +163,35 @@ def lock_time(time, divider, tone, until, level=0.0, tolerance=0.025, settled_s=
     return float(crossings[outside[-1] + 1])
 
 
+def slip_time(time, divider, tone, start, threshold=0.25, level=0.0, settled_s=DRIFT_WINDOW_S):
+    """First time after start at which the divider's phase error has left its locked value.
+
+    The locked value is the mean phase error over the settled_s before start, which must
+    itself hold within 0.05 cycles. threshold is in divider cycles: 0.25 is half a slip.
+    """
+    crossings = rising_crossings(time, divider, level)
+    if len(crossings) < 8 or crossings[0] > start - settled_s:
+        raise MeasureError(f"the divider has too few edges before {start * 1e9:.0f} ns")
+    error = phase_error_cycles(crossings, tone(crossings))
+    before = (crossings >= start - settled_s) & (crossings <= start)
+    if np.ptp(error[before]) > 0.05:
+        raise MeasureError(f"the divider is not locked in the {settled_s * 1e9:.0f} ns before the sweep")
+    reference = error[before].mean()
+    moved = np.nonzero((crossings > start) & (np.abs(error - reference) > threshold))[0]
+    if len(moved) == 0:
+        raise MeasureError("the divider holds lock to the end of the sweep")
+    return float(crossings[moved[0]])
+
+
+def tone_frequency(time, f_start, step_hz=0.0, step_time=math.inf, ramp_s=0.0):
+    """Instantaneous frequency of the tone that tone_cycles integrates."""
+    if step_hz == 0.0 or not math.isfinite(step_time) or time <= step_time:
+        return f_start
+    if ramp_s <= 0.0:
+        return f_start + step_hz
+    return f_start + step_hz * min((time - step_time) / ramp_s, 1.0)
+
+
 # ----------------------------------------------------------------------------
 # Baseband step
 # ----------------------------------------------------------------------------
@@ -229,6 +258,11 @@ def ring_frequency(time, signal, start, stop, level=0.0):
 # Code search
 # ----------------------------------------------------------------------------
 
+def lsb_hz(f2_low_hz, f2_high_hz, codes=128):
+    """Mean step of twice the free-running frequency per code."""
+    return abs(f2_high_hz - f2_low_hz) / (codes - 1)
+
+
 def check_centring(code, f2_code_hz, f2_low_hz, f2_high_hz, target_hz, codes=128):
     """Centring error in Hz of the chosen code, or MeasureError where the search failed.
 
@@ -242,7 +276,7 @@ def check_centring(code, f2_code_hz, f2_low_hz, f2_high_hz, target_hz, codes=128
         raise MeasureError(f"code {code} is not a code of the DAC")
     if code in (0, codes - 1):
         raise MeasureError(f"code search stopped at the end code {int(code)}")
-    lsb = abs(f2_high_hz - f2_low_hz) / (codes - 1)
+    lsb = lsb_hz(f2_low_hz, f2_high_hz, codes)
     error = f2_code_hz - target_hz
     if lsb == 0 or abs(error) > lsb:
         raise MeasureError(f"code {int(code)} leaves {error / 1e6:+.2f} MHz against an LSB of {lsb / 1e6:.2f} MHz")

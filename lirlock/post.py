@@ -50,7 +50,7 @@ def centring(record):
     )
     emit("code", field(record, "code"))
     emit("centre_error_mhz", error / 1e6)
-    emit("lsb_mhz", abs(field(record, "f2_code127_hz") - field(record, "f2_code0_hz")) / 127 / 1e6)
+    emit("lsb_mhz", measure.lsb_hz(field(record, "f2_code0_hz"), field(record, "f2_code127_hz")) / 1e6)
 
 
 def tone_of(record):
@@ -127,7 +127,21 @@ def leak(directory):
     emit("lo_dbm", measure.dbm_into(amplitude))
 
 
-BENCHES = {"chain": chain, "lock": lock, "leak": leak}
+def edge(directory):
+    record, wave = load(directory)
+    centring(record)
+    start = field(record, "step_time_s")
+    if start >= wave["time"][-1]:
+        raise measure.MeasureError("the sweep starts after the run ends")
+    slipped = measure.slip_time(wave["time"], wave["lo"], tone_of(record), start)
+    f_in = measure.tone_frequency(
+        slipped, field(record, "f_tone_hz"), field(record, "step_hz"), start, field(record, "ramp_s"))
+    emit("start_offset_mhz", (field(record, "f_tone_hz") - field(record, "f2_code_hz")) / 1e6)
+    emit("sweep_mhz_per_us", field(record, "step_hz") / field(record, "ramp_s") / 1e12)
+    emit("edge_mhz", (f_in - field(record, "f2_code_hz")) / 1e6)
+
+
+BENCHES = {"chain": chain, "lock": lock, "leak": leak, "edge": edge}
 
 
 def main(argv=None):

@@ -248,3 +248,82 @@ def test_never_locked_reads_the_window_end():
     time = np.arange(0.0, 1.1e-6, 5e-12)
     wave = np.sin(2 * math.pi * (0.5 * f_tone + 2e6) * time)
     assert measure.lock_time(time, wave, tone(f_tone), 1.03e-6) == pytest.approx(1.03e-6)
+
+
+# ----------------------------------------------------------------------------
+# Lock edge under a swept tone
+# ----------------------------------------------------------------------------
+
+def swept_divider(spec, direction, half_range_hz=None):
+    """Divider wave and tone phase for a tone swept from the start offset at the given rate."""
+    half_range = spec["half_range_hz"] if half_range_hz is None else half_range_hz
+    start, rate = direction * spec["start_offset_hz"], direction * spec["rate_hz_per_s"]
+    sweep_at, run_s = spec["sweep_start_s"], spec["run_s"]
+    ramp_s = run_s - sweep_at
+    f_start = 2 * spec["f_free_hz"] + start
+
+    def offset(time):
+        return start + rate * min(max(time - sweep_at, 0.0), ramp_s)
+
+    # Input-side phase psi under Adler's equation, from its locked value
+    step_s = 0.5e-9
+    times = np.arange(0.0, run_s + step_s, step_s)
+    psi = np.empty_like(times)
+    psi[0] = math.asin(max(-1.0, min(1.0, start / half_range)))
+    for index in range(1, len(times)):
+        value, now = psi[index - 1], times[index - 1]
+        def slope(phase, time):
+            return 2 * math.pi * (offset(time) - half_range * math.sin(phase))
+        k1 = slope(value, now)
+        k2 = slope(value + 0.5 * step_s * k1, now + 0.5 * step_s)
+        k3 = slope(value + 0.5 * step_s * k2, now + 0.5 * step_s)
+        k4 = slope(value + step_s * k3, now + step_s)
+        psi[index] = value + step_s * (k1 + 2 * k2 + 2 * k3 + k4) / 6
+
+    def tone_phase(time):
+        return measure.tone_cycles(time, f_start, rate * ramp_s, sweep_at, ramp_s)
+
+    time = np.arange(0.0, run_s, spec["sample_s"])
+    divider = 0.5 * tone_phase(time) - np.interp(time, times, psi) / (4 * math.pi)
+    return time, np.sin(2 * math.pi * divider), tone_phase, f_start, rate * ramp_s, ramp_s
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_swept_edge_lies_just_past_the_lock_range(direction):
+    spec = case("edge.json")
+    time, wave, tone_phase, f_start, step_hz, ramp_s = swept_divider(spec, direction)
+    slipped = measure.slip_time(time, wave, tone_phase, spec["sweep_start_s"])
+    edge = measure.tone_frequency(slipped, f_start, step_hz, spec["sweep_start_s"], ramp_s) - 2 * spec["f_free_hz"]
+    assert direction * edge >= spec["half_range_hz"]
+    assert direction * edge <= spec["half_range_hz"] + spec["lag_allowed_hz"]
+
+
+def test_swept_edge_follows_the_range():
+    spec = case("edge.json")
+    edges = []
+    for half_range in (2 * spec["half_range_hz"] / 3, spec["half_range_hz"]):
+        time, wave, tone_phase, f_start, step_hz, ramp_s = swept_divider(spec, 1, half_range)
+        slipped = measure.slip_time(time, wave, tone_phase, spec["sweep_start_s"])
+        edges.append(measure.tone_frequency(slipped, f_start, step_hz, spec["sweep_start_s"], ramp_s))
+    narrow, wide = (edge - 2 * spec["f_free_hz"] for edge in edges)
+    assert wide - narrow == pytest.approx(spec["half_range_hz"] / 3, abs=spec["lag_allowed_hz"])
+
+
+def test_divider_that_never_slips_fails():
+    spec = case("edge.json")
+    time, wave, tone_phase, *_ = swept_divider(spec, 1, 10 * spec["half_range_hz"])
+    with pytest.raises(measure.MeasureError, match="holds lock"):
+        measure.slip_time(time, wave, tone_phase, spec["sweep_start_s"])
+
+
+def test_divider_unlocked_before_the_sweep_fails():
+    spec = case("edge.json")
+    time, wave, tone_phase, *_ = swept_divider(spec, 1, 0.5 * spec["start_offset_hz"])
+    with pytest.raises(measure.MeasureError, match="not locked"):
+        measure.slip_time(time, wave, tone_phase, spec["sweep_start_s"])
+
+
+def test_tone_frequency_along_the_ramp():
+    assert measure.tone_frequency(1e-6, 2.44e9, 40e6, 1e-6, 2e-6) == 2.44e9
+    assert measure.tone_frequency(2e-6, 2.44e9, 40e6, 1e-6, 2e-6) == pytest.approx(2.46e9)
+    assert measure.tone_frequency(5e-6, 2.44e9, -40e6, 1e-6, 2e-6) == pytest.approx(2.40e9)
