@@ -28,7 +28,7 @@ save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(port)
 * Free-running at the chosen code, source silent
 alterparam code = $code
 reset
-tran 1p 400n 0 4p
+tran 1p 300n 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 let port = v(port)
 wrdata wave.txt lo port

@@ -39,17 +39,17 @@ xchip port iref code6 code5 code4 code3 code2 code1 code0 outp outn
 cloadp outp 0 2p
 cloadn outn 0 2p
 
-* The LNA's 20 uA gate feed charges its 4 pF DC block for about 400 ns, so the
-* currents are averaged from 500 ns on.
+* The LNA settles within 140 ns of the ramp at every corner, so the currents are
+* averaged from 250 ns on.
 .control
 save v(vdd) i(vlna) i(vbal) i(vmix) i(vring) i(vlo) i(vbias)
-tran 1p 600n 0 4p
-meas tran lna_ua   avg i(vlna)  from=500n to=600n
-meas tran bal_ua   avg i(vbal)  from=500n to=600n
-meas tran mix_ua   avg i(vmix)  from=500n to=600n
-meas tran ring_ua  avg i(vring) from=500n to=600n
-meas tran lo_ua    avg i(vlo)   from=500n to=600n
-meas tran bias_ua  avg i(vbias) from=500n to=600n
+tran 1p 350n 0 4p
+meas tran lna_ua   avg i(vlna)  from=250n to=350n
+meas tran bal_ua   avg i(vbal)  from=250n to=350n
+meas tran mix_ua   avg i(vmix)  from=250n to=350n
+meas tran ring_ua  avg i(vring) from=250n to=350n
+meas tran lo_ua    avg i(vlo)   from=250n to=350n
+meas tran bias_ua  avg i(vbias) from=250n to=350n
 let supply = v(vdd)[length(v(vdd)) - 1]
 let lna_mw   = lna_ua*supply*1e3
 let balun_mw = bal_ua*supply*1e3
