@@ -62,3 +62,20 @@ C {devices/lab_pin.sym} 1000 270 0 1 {name=l22 sig_type=std_logic lab=ib}
 C {devices/lab_pin.sym} 1000 330 0 1 {name=l23 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 980 300 0 0 {name=l24 sig_type=std_logic lab=vss}
 T {19 kohm: gate feed} 1040 250 0 0 0.2 0.2 {}
+T {Wire loads} 1240 160 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1300 300 0 0 {name=Cw_in m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1300 270 0 0 {name=l101 sig_type=std_logic lab=in}
+C {devices/lab_pin.sym} 1300 330 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {estimated wire load} 1340 290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1700 300 0 0 {name=Cw_gate m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1700 270 0 0 {name=l103 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 1700 330 0 0 {name=l104 sig_type=std_logic lab=vss}
+T {estimated wire load} 1740 290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2100 300 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2100 270 0 0 {name=l105 sig_type=std_logic lab=outp}
+C {devices/lab_pin.sym} 2100 330 0 0 {name=l106 sig_type=std_logic lab=vss}
+T {estimated wire load} 2140 290 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2500 300 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/lab_pin.sym} 2500 270 0 0 {name=l107 sig_type=std_logic lab=outn}
+C {devices/lab_pin.sym} 2500 330 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {estimated wire load} 2540 290 0 0 0.2 0.2 {}

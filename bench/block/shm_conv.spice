@@ -1,54 +1,60 @@
 shm conversion against RF phase
 * ============================================================================
-* shm_conv.spice   phase-detector amplitude, phase and offset
+* shm_conv.spice   phase-detector amplitude and phase through both baluns
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 
-* The LO fundamental is cos(2 pi flo t) (lop high centred on t = 0) and the RF
-* is arf cos(4 pi flo t + phase), so phase_deg is the RF phase of peak output.
+* The ring-like drive is high centred on t = 0 and the RF is
+* arf cos(4 pi flo t + phase), so phase_deg is the RF phase of peak output.
+* The drive copies a ring node at code 64: 5 to 85% of vdd, 350 ps edges.
 .param flo   = 1.22e9
 .param per   = {1/flo}
-.param edge  = 100p
-.param alo   = 0.3
-.param arf   = 4m
-.param rsrc  = 300
+.param ramp  = 10n
+.param edge  = 350p
+.param arf   = 5.6m
 .param phase = 0
+.param cload = 2p
 
-vdd   vdd  0    pwl(0 0 5n {vdd})
-iib   vdd  ib   pwl(0 0 5n 10u)
+vbal  vdd_bal 0 pwl(0 0 {ramp} {vdd})
+vmix  vdd_mix 0 pwl(0 0 {ramp} {vdd})
+vlo   vdd_lo  0 pwl(0 0 {ramp} {vdd})
+ibal  vdd_bal ib_bal pwl(0 0 {ramp} 20u)
+imix  vdd_mix ib_mix pwl(0 0 {ramp} 10u)
 
-vlop  lops 0    pulse({-alo} {alo} {0.75*per - edge/2} {edge} {edge} {per/2 - edge} {per})
-vlon  lons 0    pulse({-alo} {alo} {0.25*per - edge/2} {edge} {edge} {per/2 - edge} {per})
-rlop  lops lop  {rsrc}
-rlon  lons lon  {rsrc}
+vring rings 0 pulse({0.05*vdd} {0.85*vdd} {0.75*per - edge/2} {edge} {edge} {per/2 - edge} {per})
+rring rings ring 2k
 
-vrfp  rfps 0    sin(0 {arf} {2*flo} 0 0 {phase + 90})
-vrfn  rfns 0    sin(0 {arf} {2*flo} 0 0 {phase + 270})
-rrfp  rfps rfp  {rsrc}
-rrfn  rfns rfn  {rsrc}
+* LNA output: 500 ohm source, 10 mV is -50 dBm at the port, so 5.6 mV is -55 dBm
+vrf   rfs 0 sin(0 {arf} {2*flo} 0 0 {phase + 90})
+rrf   rfs rf 500
+cinj  rf  0 100f
 
 * ----------------------------------------------------------------------------
-* Mixer and baseband load
+* RF balun, LO balun, mixer and baseband load
 * ----------------------------------------------------------------------------
 
-xdut  rfp rfn lop lon outp outn ib vdd 0 shm
-cldp  outp 0    2p
-cldn  outn 0    2p
+xbal  rf rfp rfn ib_bal vdd_bal 0 balun
+xlo   ring lop lon vdd_lo 0 div_balun
+xdut  rfp rfn lop lon outp outn ib_mix vdd_mix 0 shm
+cldp  outp 0 {cload}
+cldn  outn 0 {cload}
 
 * ----------------------------------------------------------------------------
 * Phase sweep and cosine fit
 * ----------------------------------------------------------------------------
 
 * The window opens 855 ns after the supply ramp, over 8 time constants of
-* the filter at ss_hot, and spans 122 LO periods.
+* the slowest filter, and spans 122 LO periods.
 .control
-save v(outp) v(outn)
+save v(outp) v(outn) i(vmix) i(vbal)
 let means = vector(8)
 let level = 0
 let index = 0
+let imix_ua = 0
+let ibal_ua = 0
 
 foreach angle 0 45 90 135 180 225 270 315
   alterparam phase = $angle
@@ -56,10 +62,14 @@ foreach angle 0 45 90 135 180 225 270 315
   tran 4p 960n 0 4p
   let diff   = v(outp) - v(outn)
   let common = (v(outp) + v(outn)) / 2
-  meas tran mean_out    avg diff   from=860n to=960n
-  meas tran mean_common avg common from=860n to=960n
+  meas tran mean_out    avg diff     from=860n to=960n
+  meas tran mean_common avg common   from=860n to=960n
+  meas tran mean_mix    avg i(vmix)  from=860n to=960n
+  meas tran mean_bal    avg i(vbal)  from=860n to=960n
   let const.means[const.index] = mean_out
   let const.level = mean_common
+  let const.imix_ua = -1e6 * mean_mix
+  let const.ibal_ua = -1e6 * mean_bal
   let const.index = const.index + 1
   destroy
 end
@@ -82,6 +92,8 @@ echo "phase_deg = $&phase_deg"
 echo "offset_mv = $&offset_mv"
 echo "fit_error_mv = $&fit_error_mv"
 echo "out_dc_v = $&level"
+echo "shm_current_ua = $&imix_ua"
+echo "balun_current_ua = $&ibal_ua"
 .endc
 
 .end

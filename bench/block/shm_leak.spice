@@ -1,62 +1,64 @@
-shm LO leakage, input loads and filter settling
+shm LO leakage, bias settling, input loads and filter pole
 * ============================================================================
-* shm_leak.spice   LO leakage, input loads and filter settling
+* shm_leak.spice   LO leakage, bias settling, input loads and filter pole
 * ============================================================================
 
 * ----------------------------------------------------------------------------
 * Stimulus
 * ----------------------------------------------------------------------------
 
-.param flo   = 1.22e9
-.param per   = {1/flo}
-.param edge  = 100p
-.param alo   = 0.3
-.param arf   = 0
-.param rsrc  = 300
+* ramp_on = 0 holds every source at its final value, for the AC runs
+.param flo     = 1.22e9
+.param per     = {1/flo}
+.param ramp    = 10n
+.param ramp_on = 1
+.param edge    = 350p
+.param cload   = 2p
 
-vdd   vdd  0    pwl(0 0 5n {vdd})
-iib   vdd  ib   pwl(0 0 5n 10u)
+vbal  vdd_bal 0 pwl(0 {vdd*(1-ramp_on)} {ramp} {vdd})
+vmix  vdd_mix 0 pwl(0 {vdd*(1-ramp_on)} {ramp} {vdd})
+vlo   vdd_lo  0 pwl(0 {vdd*(1-ramp_on)} {ramp} {vdd})
+ibal  vdd_bal ib_bal pwl(0 {20u*(1-ramp_on)} {ramp} 20u)
+imix  vdd_mix ib_mix pwl(0 {10u*(1-ramp_on)} {ramp} 10u)
 
-vlop  lops 0    pulse({-alo} {alo} {0.75*per - edge/2} {edge} {edge} {per/2 - edge} {per})
-vlon  lons 0    pulse({-alo} {alo} {0.25*per - edge/2} {edge} {edge} {per/2 - edge} {per})
-rlop  lops lop  {rsrc}
-rlon  lons lon  {rsrc}
+vring rings 0 pulse({0.05*vdd} {0.85*vdd} {0.75*per - edge/2} {edge} {edge} {per/2 - edge} {per})
+rring rings ring 2k
 
-vrfp  rfps 0    sin(0 {arf} {2*flo} 0 0 90)
-vrfn  rfns 0    sin(0 {arf} {2*flo} 0 0 270)
-rrfp  rfps rfp  {rsrc}
-rrfn  rfns rfn  {rsrc}
-
-* ----------------------------------------------------------------------------
-* Mixer and baseband load
-* ----------------------------------------------------------------------------
-
-xdut  rfp rfn lop lon outp outn ib vdd 0 shm
-cldp  outp 0    2p
-cldn  outn 0    2p
-
-* Differential test current into the outputs, stepped after the leak window
-istep outn outp pulse(0 1u 500n 1n 1n 1 2)
+* LNA output with no tone
+vrf   rfs 0 dc 0 ac 1
+rrf   rfs rf 500
+cinj  rf  0 100f
 
 * ----------------------------------------------------------------------------
-* Phasors, input admittance and filter step
+* RF balun, LO balun, mixer and baseband load
 * ----------------------------------------------------------------------------
 
-* The bias network takes up to 400 ns to charge the coupling capacitors at
-* ss_cold, so the window opens at 459 ns and spans 100 RF periods. Pin
-* currents are taken across the 300 ohm sources.
+xbal  rf rfpb rfnb ib_bal vdd_bal 0 balun
+vsenp rfpb rfp 0
+vsenn rfnb rfn 0
+xlo   ring lop lon vdd_lo 0 div_balun
+xdut  rfp rfn lop lon outp outn ib_mix vdd_mix 0 shm
+cldp  outp 0 {cload}
+cldn  outn 0 {cload}
+
+* Differential test current for the filter pole
+itest outn outp dc 0 ac 1u
+
+* ----------------------------------------------------------------------------
+* Leakage phasors and bias settling
+* ----------------------------------------------------------------------------
+
+* The window spans 100 RF periods from 300 ns, after the bias has settled.
 .control
-save v(rfp) v(rfn) v(lop) v(lops) v(rfps) v(rfns) v(outp) v(outn) v(ib) i(vdd)
-let start = 459.016e-9
-let stop  = 500e-9
+save v(rfp) v(rfn) v(rf) v(xdut.gate5) v(xdut.src) v(xdut.tail) i(vmix) i(vbal)
+let start = 300e-9
+let stop  = 340.984e-9
 let wrf   = 2 * pi * 2.44e9
-let wlo   = 2 * pi * 1.22e9
 let scale = 2 / (stop - start)
 
-* RF source off
-tran 4p 664n 0 4p
-meas tran idd avg i(vdd) from=$&start to=$&stop
-meas tran ib_v avg v(ib) from=$&start to=$&stop
+tran 4p 341n 0 4p
+meas tran idd_mix avg i(vmix) from=$&start to=$&stop
+meas tran idd_bal avg i(vbal) from=$&start to=$&stop
 let common = (v(rfp) + v(rfn)) / 2
 let xc = v(rfp) * cos(wrf * time)
 let xs = v(rfp) * sin(wrf * time)
@@ -64,65 +66,85 @@ let yc = v(rfn) * cos(wrf * time)
 let ys = v(rfn) * sin(wrf * time)
 let zc = common * cos(wrf * time)
 let zs = common * sin(wrf * time)
-let lc = v(lop) * cos(wlo * time)
-let ls = v(lop) * sin(wlo * time)
-let ic = (v(lops) - v(lop)) / 300 * cos(wlo * time)
-let is = (v(lops) - v(lop)) / 300 * sin(wlo * time)
+let rc = v(rf) * cos(wrf * time)
+let rs = v(rf) * sin(wrf * time)
 meas tran int_xc integ xc from=$&start to=$&stop
 meas tran int_xs integ xs from=$&start to=$&stop
 meas tran int_yc integ yc from=$&start to=$&stop
 meas tran int_ys integ ys from=$&start to=$&stop
 meas tran int_zc integ zc from=$&start to=$&stop
 meas tran int_zs integ zs from=$&start to=$&stop
-meas tran int_lc integ lc from=$&start to=$&stop
-meas tran int_ls integ ls from=$&start to=$&stop
-meas tran int_ic integ ic from=$&start to=$&stop
-meas tran int_is integ is from=$&start to=$&stop
+meas tran int_rc integ rc from=$&start to=$&stop
+meas tran int_rs integ rs from=$&start to=$&stop
 let leak_rfp_mv = 1e3 * scale * sqrt(int_xc^2 + int_xs^2)
 let leak_rfn_mv = 1e3 * scale * sqrt(int_yc^2 + int_ys^2)
 let leak_cm_mv  = 1e3 * scale * sqrt(int_zc^2 + int_zs^2)
-let lo_pin_mv   = 1e3 * scale * sqrt(int_lc^2 + int_ls^2)
-let admittance  = (int_ic - j(int_is)) / (int_lc - j(int_ls))
-let cin_lo_ff   = 1e15 * imag(admittance) / wlo
-let rin_lo_kohm = 1e-3 / real(admittance)
-let idd_ua      = -1e6 * idd
+let leak_rf_mv  = 1e3 * scale * sqrt(int_rc^2 + int_rs^2)
+let shm_current_ua   = -1e6 * idd_mix
+let balun_current_ua = -1e6 * idd_bal
 echo "leak_rfp_mv = $&leak_rfp_mv"
 echo "leak_rfn_mv = $&leak_rfn_mv"
 echo "leak_cm_mv = $&leak_cm_mv"
-echo "lo_pin_mv = $&lo_pin_mv"
-echo "cin_lo_ff = $&cin_lo_ff"
-echo "rin_lo_kohm = $&rin_lo_kohm"
-echo "idd_ua = $&idd_ua"
+echo "leak_rf_mv = $&leak_rf_mv"
+echo "shm_current_ua = $&shm_current_ua"
+echo "balun_current_ua = $&balun_current_ua"
 
-* Filter time constant from the step response at 80 and 160 ns
-let diff = v(outp) - v(outn)
-meas tran before avg diff from=495.902n to=500n
-meas tran first  avg diff from=577.951n to=582.049n
-meas tran second avg diff from=657.951n to=662.049n
-let tau_ns = -80 / ln((second - before) / (first - before) - 1)
-echo "tau_ns = $&tau_ns"
+* Settled when the RF pair's gates and the doubler's sources stay within
+* 10 mV of their final level
+meas tran gate_final avg v(xdut.gate5) from=$&start to=$&stop
+meas tran src_final  avg v(xdut.src)   from=$&start to=$&stop
+let gate_band = abs(v(xdut.gate5) - gate_final) - 0.01
+let src_band  = abs(v(xdut.src) - src_final) - 0.01
+meas tran gate_settle when gate_band=0 cross=last
+meas tran src_settle  when src_band=0 cross=last
+let settle = gate_settle
+if src_settle > gate_settle
+  let settle = src_settle
+end
+let settle_ns = 1e9 * (settle - 10e-9)
+echo "bias_settle_ns = $&settle_ns"
+destroy all
 
-* RF source on, differential admittance at rfp and rfn
-alterparam arf = 4m
+* ----------------------------------------------------------------------------
+* Input loads at 2.44 GHz and the filter pole, at the operating point
+* ----------------------------------------------------------------------------
+
+alterparam ramp_on = 0
 reset
-tran 4p 500n 0 4p
-let vdm = (v(rfp) - v(rfn)) / 2
-let idm = (v(rfps) - v(rfp) - v(rfns) + v(rfn)) / 600
-let vc = vdm * cos(wrf * time)
-let vs = vdm * sin(wrf * time)
-let ic = idm * cos(wrf * time)
-let is = idm * sin(wrf * time)
-meas tran int_vc integ vc from=$&start to=$&stop
-meas tran int_vs integ vs from=$&start to=$&stop
-meas tran int_ic integ ic from=$&start to=$&stop
-meas tran int_is integ is from=$&start to=$&stop
-let admittance  = (int_ic - j(int_is)) / (int_vc - j(int_vs))
-let cin_rf_ff   = 1e15 * imag(admittance) / wrf
-let rin_rf_kohm = 1e-3 / real(admittance)
-let rf_pin_mv   = 1e3 * scale * sqrt(int_vc^2 + int_vs^2)
-echo "cin_rf_ff = $&cin_rf_ff"
-echo "rin_rf_kohm = $&rin_rf_kohm"
-echo "rf_pin_mv = $&rf_pin_mv"
+ac lin 1 2.44e9 2.44e9
+let wrf = 2 * pi * 2.44e9
+let y_balun = (v(rfs) - v(rf)) / 500 / v(rf) - j(wrf * 100f)
+let y_rfp   = i(vsenp) / v(rfp)
+let y_rfn   = i(vsenn) / v(rfn)
+let balun_in_ff   = 1e15 * imag(y_balun) / wrf
+let balun_in_kohm = 1e-3 / real(y_balun)
+let rfp_load_ff   = 1e15 * imag(y_rfp) / wrf
+let rfp_load_kohm = 1e-3 / real(y_rfp)
+let rfn_load_ff   = 1e15 * imag(y_rfn) / wrf
+let rfn_load_kohm = 1e-3 / real(y_rfn)
+echo "balun_in_ff = $&balun_in_ff"
+echo "balun_in_kohm = $&balun_in_kohm"
+echo "rfp_load_ff = $&rfp_load_ff"
+echo "rfp_load_kohm = $&rfp_load_kohm"
+echo "rfn_load_ff = $&rfn_load_ff"
+echo "rfn_load_kohm = $&rfn_load_kohm"
+destroy all
+
+foreach load 0 2p
+  alterparam cload = $load
+  reset
+  ac dec 40 100e3 100e6
+  let gain = abs(v(outp) - v(outn))
+  let level = gain[0] / sqrt(2)
+  meas ac pole when gain=$&level fall=1
+  let pole_mhz = pole / 1e6
+  if $load = 0
+    echo "pole_0pf_mhz = $&pole_mhz"
+  else
+    echo "pole_2pf_mhz = $&pole_mhz"
+  end
+  destroy all
+end
 .endc
 
 .end
