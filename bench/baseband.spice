@@ -39,35 +39,35 @@ cloadn  outn     0       2p
 
 * This is an estimate. ngspice has no periodic noise analysis, so the mixer
 * is taken at its operating point with the LO stopped. The doubler's sources
-* sit on MT with CT to ground, so its mean current equals MT's current with
-* or without the LO, and the operating point holds the tail at that mean.
-* shm_current_ua can be checked against the same figure of shm_conv.
+* sit on MT with CT to ground, so with the LO running their mean current is
+* MT's current. With the LO stopped MT runs near the edge of saturation and
+* passes about 10% less, which shm_current_ua shows against shm_conv.
 .control
 op
 let shm_current_ua = -1e6 * i(vmix)
 print shm_current_ua
 
 * density, mean power from 100 kHz to 1 MHz
-noise v(outp, outn) vsource lin 91 100e3 1e6
+noise v(outp, outn) vsource lin 91 100e3 1e6 1
 setplot previous
-let total = sum(onoise_spectrum^2)
-let noise_nv_rthz = 1e9 * sqrt(total / length(frequency))
+* sum() is shadowed by a function of the kit's models, so mean() is used
+let total = mean(onoise_spectrum^2)
+let noise_nv_rthz = 1e9 * sqrt(total)
 print noise_nv_rthz
 
 * shares of that band
-let window = frequency * 0 + 1
 let pair   = onoise.m.xchip.xcore.xmixer.xm5.msky130_fd_pr__nfet_01v8^2 + onoise.m.xchip.xcore.xmixer.xm6.msky130_fd_pr__nfet_01v8^2
 let flicker = onoise.m.xchip.xcore.xmixer.xm5.msky130_fd_pr__nfet_01v8.1overf^2 + onoise.m.xchip.xcore.xmixer.xm6.msky130_fd_pr__nfet_01v8.1overf^2
 let feed   = onoise_r.xchip.xcore.xmixer.xrg5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrg6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg6.rhead^2
 let load   = onoise_r.xchip.xcore.xmixer.xrl5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrl6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl6.rhead^2
 let filter = onoise_r.xchip.xcore.xmixer.xrf5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrf6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf6.rhead^2
 let doubler = onoise.m.xchip.xcore.xmixer.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xchip.xcore.xmixer.xm8.msky130_fd_pr__nfet_01v8^2
-let share_pair_pct         = 100 * sum(pair * window) / total
-let share_pair_flicker_pct = 100 * sum(flicker * window) / total
-let share_gate_feed_pct    = 100 * sum(feed * window) / total
-let share_load_pct         = 100 * sum(load * window) / total
-let share_filter_pct       = 100 * sum(filter * window) / total
-let share_doubler_pct      = 100 * sum(doubler * window) / total
+let share_pair_pct         = 100 * mean(pair) / total
+let share_pair_flicker_pct = 100 * mean(flicker) / total
+let share_gate_feed_pct    = 100 * mean(feed) / total
+let share_load_pct         = 100 * mean(load) / total
+let share_filter_pct       = 100 * mean(filter) / total
+let share_doubler_pct      = 100 * mean(doubler) / total
 print share_pair_pct share_pair_flicker_pct share_gate_feed_pct share_load_pct share_filter_pct share_doubler_pct
 
 * rms from 10 kHz to 100 MHz, through the low-pass

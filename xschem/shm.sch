@@ -163,7 +163,7 @@ C {devices/lab_pin.sym} 2250 570 0 0 {name=l72 sig_type=std_logic lab=drain6}
 C {devices/lab_pin.sym} 2250 630 0 0 {name=l73 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2230 600 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {matches RF5} 2310 590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=CF5 W=140 L=8 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 400 0 0 {name=CF5 W=140 L=10 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -171,8 +171,8 @@ C {devices/lab_pin.sym} 2720 370 0 0 {name=l75 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2680 400 0 0 {name=l76 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2720 430 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 400 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {MOS gate 1120 um2: 9.5 pF sets the pole, moves little over corners} 2760 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=CF6 W=140 L=8 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+T {MOS gate 1400 um2: 11 pF sets the pole and moves little over corners} 2760 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 600 0 0 {name=CF6 W=140 L=10 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -14,6 +14,8 @@ shm LO leakage, bias settling, input loads and filter pole
 .param ramp_on = 1
 .param edge    = 350p
 .param cload   = 2p
+.param ac_rf   = 1
+.param ac_test = 0
 
 vbal  vdd_bal 0 pwl(0 {vdd*(1-ramp_on)} {ramp} {vdd})
 vmix  vdd_mix 0 pwl(0 {vdd*(1-ramp_on)} {ramp} {vdd})
@@ -25,7 +27,7 @@ vring rings 0 pulse({0.05*vdd} {0.85*vdd} {0.75*per - edge/2} {edge} {edge} {per
 rring rings ring 2k
 
 * LNA output with no tone
-vrf   rfs 0 dc 0 ac 1
+vrf   rfs 0 dc 0 ac {ac_rf}
 rrf   rfs rf 500
 cinj  rf  0 100f
 
@@ -42,7 +44,7 @@ cldp  outp 0 {cload}
 cldn  outn 0 {cload}
 
 * Differential test current for the filter pole
-itest outn outp dc 0 ac 1u
+itest outn outp dc 0 ac {ac_test}
 
 * ----------------------------------------------------------------------------
 * Leakage phasors and bias settling
@@ -130,6 +132,8 @@ echo "rfn_load_ff = $&rfn_load_ff"
 echo "rfn_load_kohm = $&rfn_load_kohm"
 destroy all
 
+alterparam ac_rf = 0
+alterparam ac_test = 1u
 foreach load 0 2p
   alterparam cload = $load
   reset
