@@ -41,7 +41,7 @@ cloadn  outn     0       2p
 * is taken at its operating point with the LO stopped. The doubler's sources
 * sit on MT with CT to ground, so with the LO running their mean current is
 * MT's current. With the LO stopped MT runs near the edge of saturation and
-* passes about 10% less, which shm_current_ua shows against shm_conv.
+* passes about 12% less, which shm_current_ua shows against shm_conv.
 .control
 op
 let shm_current_ua = -1e6 * i(vmix)

@@ -109,7 +109,7 @@ T {RF pair} 390 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 400 0 0 {name=CC5 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 370 0 0 {name=l45 sig_type=std_logic lab=rfp}
 C {devices/lab_pin.sym} 450 430 0 0 {name=l46 sig_type=std_logic lab=gate5}
-T {15x15: 0.47 pF, charged from ib within 100 ns} 510 390 0 0 0.2 0.2 {}
+T {15x15: 0.47 pF, 87% of the RF at the gate} 510 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 450 600 0 0 {name=CC6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 570 0 0 {name=l47 sig_type=std_logic lab=rfn}
 C {devices/lab_pin.sym} 450 630 0 0 {name=l48 sig_type=std_logic lab=gate6}

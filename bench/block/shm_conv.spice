@@ -46,7 +46,7 @@ cldn  outn 0 {cload}
 * Phase sweep and cosine fit
 * ----------------------------------------------------------------------------
 
-* The window opens 855 ns after the supply ramp, over 8 time constants of
+* The window opens 850 ns after the supply ramp, over 8 time constants of
 * the slowest filter, and spans 122 LO periods.
 .control
 save v(outp) v(outn) i(vmix) i(vbal)
