@@ -2,13 +2,15 @@
 # Makefile   netlists, typical run and the sign-off suite
 # ============================================================================
 
+SHELL   := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 CELLS   := lna balun shm ring_div div_balun bias_dac
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 NETLIST := $(CELLS:%=build/%.spice)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical test clean
+.PHONY: all netlists typical test crossings lock-edges clean
 
 all: typical
 
@@ -30,6 +32,17 @@ test: netlists
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
+
+# Each block's shortest bench at the sixteen crossings, outside CI
+crossings: netlists
+	signoff sim bench/block/lna_cross.toml s11 noise -j 8 --out build/crossings/front | tee build/crossings_front.txt
+	signoff sim bench/block/shm_cross.toml pole -j 8 --out build/crossings/shm | tee build/crossings_shm.txt
+	signoff sim bench/block/ring_cross.toml span -j 8 --out build/crossings/ring | tee build/crossings_ring.txt
+
+# Both edges of the -50 dBm lock range at each locked corner, outside CI
+lock-edges: netlists
+	signoff sim bench/block/chain.toml lock_edges --corner tt,ss_hot,ss_cold,ff_cold --at direction=-1,1 \
+	  -j 8 --out build/lock_edges | tee build/lock_edges.txt
 
 clean:
 	rm -rf build

@@ -16,6 +16,21 @@ Each failure met in design is kept here with its cause and its fix, by block.
 2.1 Shunt MIM over half of Ct
    The first M1 (120 um) needed 0.2 pF of gate-to-source MIM to reach Ct, which is 55% of Ct and over the half that the MIM's 11.5% corner spread allows. M1 was widened to 200 um, whose own 0.28 pF leaves 85 fF of MIM with Ls at 0.8 nH.
 
+2.2 Apparent gain loss of 4 dB at ss_hot
+   In the first cut the tone at rf was 6.4 mV at 200 to 300 ns at ss_hot against 12.4 mV once settled, because the LNA was still starting up. Its settled gain moves by only 0.4 dB over the locked corners. The faster start-up of 2.5 removes the effect.
+
+2.3 Stacked cascode bias starved at 1.62 V
+   A diode stack for M2's gate removed its supply dependence, but body effect put the stack at 1.46 to 1.55 V and left the PMOS feed under 0.1 V at ss_cold, so M1 fell to 0.35 to 0.54 mA. M2's gate stays on vdd.
+
+2.4 Slow PMOS mirror turn-on
+   With L 1 and a 48 um output device, 19 uA needed about 30 ns to pull the mirror gate down from vdd. The mirror uses L 0.5 with 38 uA, which starts the charging current about 8 ns sooner.
+
+2.5 Start-up over 400 ns
+   The 20 uA gate feed charged the 4 pF DC block through a high resistance. A PMOS mirror now drives a replica at 150 uA and the feed resistor is 2.6 kohm, so the LNA settles 89 to 131 ns after the start of the ramp. A 1.4 kohm feed settles in 91 ns but lowers the input Q and raises NF to 5.7 dB at ss_hot, so the 100 ns target is missed by 31 ns to keep the noise figure.
+
+2.6 Resistor-defined bias moved the gain the wrong way
+   A mirror whose current rose as the poly resistor fell lowered the gain at the ss corners, which pair with high resistors, and raised it at ff_cold. The LNA's bias is a plain mirror from ib.
+
 3. RF balun
 ===========
 
@@ -43,6 +58,27 @@ Each failure met in design is kept here with its cause and its fix, by block.
 4.4 Time constant hidden by start-up
    A fit of the filter's time constant to the conversion run failed at ss_cold, where bias start-up and common-mode settling overlap. The leakage bench now injects a differential 1 uA step after settling and fits that instead.
 
+4.5 Doubler current following the LO
+   The doubler's mean current followed the LO amplitude and the corner, from 35 to 122 uA, so A at ss_hot was 5.6 mV. The doubler's sources now sit on a 20:1 mirror MT with a bypass capacitor, which fixes the mean at about 190 uA at every corner.
+
+4.6 Doubler gates set too low
+   With the doubler's gates low, its source rose to within 50 mV of the tail and A fell to 3 mV. The doubler's gates sit at 0.85 V and the RF pair's at 1.26 V.
+
+4.7 Square LO without its rounding
+   Without RS7 and CS7 the LO at the doubler is square and the 2f depth of the tail current fell to 0.3 to 0.45. The rounding stays.
+
+4.8 Wide RF pair in moderate inversion
+   A pair of W 160 to 400 lost RF coupling to its own capacitance and ran in moderate inversion, and A fell to 4 to 5 mV. W 40 and L 0.25 gave the most.
+
+4.9 False pole from the RF source
+   The filter-pole AC run kept the RF source's AC level and read a pole of 0.18 MHz. The RF source's AC level is zero in that run.
+
+4.10 Pole set by the pin load
+   RL and RF of 41 kohm with 0.26 pF gave a pole near 15 MHz without the 2 pF pin load. A MOS gate capacitor on each output now sets the pole, 1.53 to 2.44 MHz for 0 and 2 pF at all sixteen crossings, because its capacitance moves far less with the corner than MIM.
+
+4.11 Baseband noise over the demodulation budget
+   The flat part of the baseband noise is 284 to 329 nV/rtHz at the locked corners (an estimate), against about 36 nV/rtHz for a demodulated SNR of 3.4. The RF pair's own flicker noise is 64 to 77% of it and the gate feeds 19 to 29%. The pair turns its gate-referred baseband noise into output with gm RL, but the RF only with gm RL times half the tail's 2f depth, so the ratio of signal to noise is set by the RF drive and the pair's own noise and not by RL or current. Pair sizes from W 20 to 400 and L 0.15 to 1, gate feeds from 360 ohm to 7.7 kohm and tail currents from 0.2 to 0.5 mA were tried, and none came within a factor of 10. This is open.
+
 5. Ring divider, its balun and the bias DAC
 ==========================================
 
@@ -62,7 +98,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    Stage 1's own starving device at full strength shared the fall with M15. It is now weak (0.42/1), so M15 sets that fall and the range doubled.
 
 5.6 Control-block traps
-   In the ngspice control block, max() picks up a two-argument function from the kit's models, so vecmax and vecmin are used. An option temp line must follow reset, which reloads the corner's temperature.
+   In the ngspice control block, max() picks up a two-argument function from the kit's models, so vecmax and vecmin are used, and sum() is taken over the same way, so mean() is used. An option temp line must follow reset, which reloads the corner's temperature. The per-device noise vectors of .noise appear only when the command is given its points-per-summary argument.
 
 6. Whole circuit
 ================
