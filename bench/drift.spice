@@ -4,7 +4,7 @@ drift: free-running divider drift over temperature at a fixed code
 * ============================================================================
 
 .param code = 64
-.param ramp = 5n
+.param ramp = 10n
 
 * ---------------------------------------------------------------- supplies
 vring  vdd_ring  0 pwl 0 0 {ramp} {vdd}
@@ -32,7 +32,7 @@ xbal  ring lop lon vdd_bal 0 div_balun
 * LNA output impedance, no tone
 rsrc  inj 0 500
 
-* Mixer doubler gates, 40 fF each (load estimate)
+* Mixer doubler gates through shm's coupling network, 40 fF each (estimate)
 clop  lop 0 40f
 clon  lon 0 40f
 
@@ -46,16 +46,16 @@ save v(ring) v(vdd_ring)
 
 * ---------------------------------------------------------------- temperature sweep
 * The corner's temperature is overridden here. The option must follow reset,
-* because reset reloads the corner's .temp line. Windows open at 150 ns, once
-* the DAC reference has settled.
+* because reset reloads the corner's .temp line. Windows open at 120 ns, once
+* itune has settled.
 let k = 0
 foreach t -20 27 70
   reset
   option temp = $t
-  tran 4p 200n
+  tran 4p 160n
   let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
-  meas tran tfirst when v(ring)=$&half rise=1 td=150n
-  meas tran tlast when v(ring)=$&half rise=25 td=150n
+  meas tran tfirst when v(ring)=$&half rise=1 td=120n
+  meas tran tlast when v(ring)=$&half rise=25 td=120n
   let f2 = 2 * 24 / (tlast - tfirst) / 1e6
   set f2_$&k = "$&f2"
   destroy all

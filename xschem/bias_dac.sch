@@ -16,6 +16,10 @@ C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=ib_bal}
 C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=ib_mix}
 C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vss}
+T {M30 and M31 take a share off the base and the unit feed that grows with vdd,
+because the ring runs faster at high supply. Their gates sit on the IREF diode,
+so the share also grows at the fast corner and follows no resistor.
+itune settles about 40 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -24,8 +28,8 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {IREF diode} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=1.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 6u L 4u: IREF diode, strong inversion for matching} 260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=0.75 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -33,8 +37,8 @@ C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {5 uA into M3} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=4 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 0.75u: 2.5 uA into M3} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -42,7 +46,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {bias diode} 1100 40 0 0 0.2 0.2 {}
+T {W 2u: bias diode} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M4 W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -51,7 +55,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=ib_lna}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {20 uA} 1520 40 0 0 0.2 0.2 {}
+T {4 x 4u, 8 x M3: 20 uA} 1520 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M5 W=4 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -60,7 +64,7 @@ C {devices/lab_pin.sym} 1900 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l18 sig_type=std_logic lab=ib_bal}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {20 uA} 1940 40 0 0 0.2 0.2 {}
+T {4 x 4u, 8 x M3: 20 uA} 1940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M6 W=4 L=1 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -69,8 +73,8 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {2 x 4u, 4 x M3: 10 uA} 260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=4.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -78,7 +82,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {unit reference feed} 680 240 0 0 0.2 0.2 {}
+T {W 4.5u: 15 uA feed for the unit reference} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -87,7 +91,7 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l30 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {feed diode} 1100 240 0 0 0.2 0.2 {}
+T {W 4u L 2u: feed diode} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=M9 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,8 +100,8 @@ C {devices/lab_pin.sym} 1480 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 230 0 1 {name=l34 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l35 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1480 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {feed copy} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.42 L=1 nf=1 mult=128 model=nfet_01v8 spiceprefix=X
+T {copies the feed into dref} 1520 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.42 L=1 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -105,7 +109,7 @@ C {devices/lab_pin.sym} 1900 170 0 1 {name=l37 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {unit reference} 1940 240 0 0 0.2 0.2 {}
+T {96 units: 156 nA a unit} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=32 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -114,7 +118,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {DAC sum} 260 440 0 0 0.2 0.2 {}
+T {W 32u L 2u: low overdrive for headroom at 1.62 V} 260 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M12 W=32 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -123,8 +127,8 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l46 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l47 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {itune copy} 680 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M13 W=4.0 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {same as M11: itune equals the sum} 680 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M13 W=16.0 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -132,7 +136,7 @@ C {devices/lab_pin.sym} 1060 370 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {iinj, itune / 8} 1100 440 0 0 0.2 0.2 {}
+T {W 16u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=7.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -141,7 +145,7 @@ C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {code 0 current} 1520 440 0 0 0.2 0.2 {}
+T {W 7.5u L 4u: code 0 current, 160 LSBs} 1520 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -159,8 +163,9 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l62 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {supply tracking of the base} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.28 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 1.6u: a share off the base that grows with vdd
+and at fast corners, MOS only, so no poly corner} 260 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -168,7 +173,7 @@ C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {supply tracking of the units} 680 640 0 0 0.2 0.2 {}
+T {W 1.2u: the same share off the unit feed} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

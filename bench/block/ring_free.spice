@@ -4,7 +4,7 @@ ring_free: free-running divider frequency over the tuning code
 * ============================================================================
 
 .param code = 64
-.param ramp = 5n
+.param ramp = 10n
 
 * ---------------------------------------------------------------- supplies
 * One source per block, so the supply current of each is read apart
@@ -26,14 +26,17 @@ vc0 code0 0 pwl 0 0 {ramp} {vdd*(floor(code/1)   - 2*floor(code/2))}
 * ---------------------------------------------------------------- blocks
 xdac  iref code6 code5 code4 code3 code2 code1 code0 itune iinj ib_lna ib_bal ib_mix
 +     vdd_dac 0 bias_dac
-xring inj itune iinj ring vdd_ring 0 ring_div
+* Ammeters on the tuning currents
+vitune itune itune_ring 0
+viinj  iinj  iinj_ring  0
+xring inj itune_ring iinj_ring ring vdd_ring 0 ring_div
 xbal  ring lop lon vdd_bal 0 div_balun
 
 * ---------------------------------------------------------------- loads
 * LNA output impedance, no tone
 rsrc  inj 0 500
 
-* Mixer doubler gates, 40 fF each (load estimate)
+* Mixer doubler gates through shm's coupling network, 40 fF each (estimate)
 clop  lop 0 40f
 clon  lon 0 40f
 
@@ -43,39 +46,63 @@ xbld  ib_bal ib_bal 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 
 .control
-save v(ring) v(lop) v(lon) i(vring) i(vbal) i(vdac) v(vdd_ring)
+save v(ring) v(lop) v(lon) i(vring) i(vbal) i(vdac) v(vdd_ring) i(vitune) i(viinj)
++ v(itune) v(xdac.dref) v(xdac.sum)
 
 * ---------------------------------------------------------------- code sweep
-* Windows open at 150 ns, once the DAC reference has settled
+* Windows open at 120 ns, once itune has settled
 foreach c 0 64 127
   alterparam code = $c
   reset
-  tran 4p 200n
+  tran 4p 170n
   let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
-  meas tran tfirst when v(ring)=$&half rise=1 td=150n
-  meas tran tlast when v(ring)=$&half rise=25 td=150n
-  meas tran iring avg i(vring) from=150n to=200n
-  meas tran ibal avg i(vbal) from=150n to=200n
-  meas tran idac avg i(vdac) from=150n to=200n
+  meas tran tfirst when v(ring)=$&half rise=1 td=120n
+  meas tran tlast when v(ring)=$&half rise=25 td=120n
+  meas tran iring avg i(vring) from=120n to=170n
+  meas tran ibal avg i(vbal) from=120n to=170n
+  meas tran idac avg i(vdac) from=120n to=170n
   let f2 = 2 * 24 / (tlast - tfirst) / 1e6
   set f2_$c = "$&f2"
   if $c = 64
-    meas tran lop_max max v(lop) from=150n to=200n
-    meas tran lop_min min v(lop) from=150n to=200n
-    meas tran lon_max max v(lon) from=150n to=200n
-    meas tran lon_min min v(lon) from=150n to=200n
+    meas tran lop_max max v(lop) from=120n to=170n
+    meas tran lop_min min v(lop) from=120n to=170n
+    meas tran lon_max max v(lon) from=120n to=170n
+    meas tran lon_min min v(lon) from=120n to=170n
+    meas tran lop_mean avg v(lop) from=120n to=170n
+    meas tran lon_mean avg v(lon) from=120n to=170n
+    meas tran itune_mean avg i(vitune) from=120n to=170n
+    meas tran iinj_mean avg i(viinj) from=120n to=170n
+
+    * Settling: last time each bias node leaves 1% of its final level
+    meas tran vitune_end avg v(itune) from=160n to=170n
+    meas tran vdref_end avg v(xdac.dref) from=160n to=170n
+    meas tran vsum_end avg v(xdac.sum) from=160n to=170n
+    let vitune_band = 0.99 * vitune_end
+    let vdref_band  = 0.99 * vdref_end
+    let vsum_band   = 1.01 * vsum_end
+    meas tran t_itune when v(itune)=$&vitune_band cross=last
+    meas tran t_dref when v(xdac.dref)=$&vdref_band cross=last
+    meas tran t_sum when v(xdac.sum)=$&vsum_band cross=last
     let lop_mid = 0.5 * (lop_max + lop_min)
     let lon_mid = 0.5 * (lon_max + lon_min)
-    meas tran tlop when v(lop)=$&lop_mid rise=1 td=150n
+    meas tran tlop when v(lop)=$&lop_mid rise=1 td=120n
     let tfrom = tlop - 200e-12
     meas tran tlon when v(lon)=$&lon_mid fall=1 td=$&tfrom
     let lop_pp_mv  = (lop_max - lop_min) * 1e3
     let lon_pp_mv  = (lon_max - lon_min) * 1e3
     let lo_skew_ps = (tlon - tlop) * 1e12
+    let lop_dc     = lop_mean
+    let lon_dc     = lon_mean
+    let itune_ua   = itune_mean * 1e6
+    let iinj_ua    = iinj_mean * 1e6
+    let settle_ns  = (vecmax(t_itune) - 10e-9) * 1e9
+    let t_dref_ns  = (t_dref - 10e-9) * 1e9
+    let t_sum_ns   = (t_sum - 10e-9) * 1e9
     let i_ring_ua  = -iring * 1e6
     let i_balun_ua = -ibal * 1e6
     let i_dac_ua   = -idac * 1e6
-    print i_ring_ua i_balun_ua i_dac_ua lop_pp_mv lon_pp_mv lo_skew_ps
+    print i_ring_ua i_balun_ua i_dac_ua lop_pp_mv lon_pp_mv lop_dc lon_dc lo_skew_ps
+    print itune_ua iinj_ua settle_ns t_dref_ns t_sum_ns
   end
   destroy all
 end
@@ -84,6 +111,7 @@ end
 let f2_code0_mhz   = $f2_0
 let f2_code64_mhz  = $f2_64
 let f2_code127_mhz = $f2_127
+* Mean step over the code range, span.spice gives the step near 2.44 GHz
 let lsb_mhz        = (f2_code127_mhz - f2_code0_mhz) / 127
 print f2_code0_mhz f2_code64_mhz f2_code127_mhz lsb_mhz
 .endc

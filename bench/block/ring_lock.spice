@@ -7,7 +7,7 @@ ring_lock: divide-by-two lock range of the ring divider at the input
 .param amp  = 10m
 .param tone_on = 1
 .param fin  = 2.44g
-.param ramp = 5n
+.param ramp = 10n
 
 * ---------------------------------------------------------------- supplies
 vring  vdd_ring  0 pwl 0 0 {ramp} {vdd}
@@ -39,7 +39,7 @@ rsrc  tone inj 500
 * RF balun input on the same net, 50 fF (load estimate)
 crf   inj 0 50f
 
-* Mixer doubler gates, 40 fF each (load estimate)
+* Mixer doubler gates through shm's coupling network, 40 fF each (estimate)
 clop  lop 0 40f
 clon  lon 0 40f
 
@@ -51,9 +51,8 @@ xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 .control
 save v(ring) v(vdd_ring)
 
-* The DAC reference node takes about 120 ns to settle from the supply ramp,
-* so every run waits 160 ns before its window opens.
-let t_open   = 160e-9
+* itune settles about 40 ns after the supply ramp, so every window opens at 120 ns
+let t_open   = 120e-9
 let t_window = 95e-9
 let span     = 80
 let steps    = 6
@@ -61,10 +60,10 @@ let steps    = 6
 * ---------------------------------------------------------------- free-running
 alterparam tone_on = 0
 reset
-tran 4p 220n
+tran 4p 200n
 let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
-meas tran tfree1 when v(ring)=$&half rise=1 td=150n
-meas tran tfree2 when v(ring)=$&half rise=61 td=150n
+meas tran tfree1 when v(ring)=$&half rise=1 td=120n
+meas tran tfree2 when v(ring)=$&half rise=61 td=120n
 let f2 = 2 * 60 / (tfree2 - tfree1)
 set f2free = "$&f2"
 destroy all
@@ -87,7 +86,7 @@ while side < 2
     let f = f2_free_mhz * 1e6 + off * 1e6
     alterparam fin = $&f
     reset
-    tran 4p 260n
+    tran 4p 220n
     let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
     let cycles = floor(t_window * f / 2) + 1
     meas tran ta when v(ring)=$&half rise=1 td=$&t_open
@@ -115,7 +114,7 @@ end
 let fc = f2_free_mhz * 1e6
 alterparam fin = $&fc
 reset
-tran 4p 260n
+tran 4p 220n
 let half = 0.5 * v(vdd_ring)[length(v(vdd_ring)) - 1]
 let cycles = floor(t_window * fc / 2) + 1
 meas tran tc1 when v(ring)=$&half rise=1 td=$&t_open
