@@ -182,7 +182,7 @@ C {devices/lab_pin.sym} 1060 570 0 1 {name=l69 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l71 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {1 units} 1100 640 0 0 0.2 0.2 {}
+T {unit 0.42u/1u, 156 nA, 1 unit} 1100 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 6u nf 4: 3 x itune, M15 adds the rest} 680 240 0 0 0.2 0.2 {}
+T {W 2u nf 4: 1 x itune, M15 adds 2 x itune} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M18 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -214,7 +214,7 @@ C {devices/lab_pin.sym} 640 770 0 1 {name=l85 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 830 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 800 0 0 {name=l87 sig_type=std_logic lab=ginj}
 C {devices/lab_pin.sym} 640 800 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {W 8u L 0.5u: 4 x iinj, near weak inversion} 680 840 0 0 0.2 0.2 {}
+T {W 16u L 0.5u: 4 x iinj, the larger share of the stage 1 fall} 680 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +223,7 @@ C {devices/lab_pin.sym} 1060 770 0 1 {name=l89 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l91 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {W 2u L 0.5u: iinj diode, matched to M15} 1100 840 0 0 0.2 0.2 {}
+T {W 4u L 0.5u: iinj diode, same L as M15} 1100 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 800 0 0 {name=R1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l93 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l94 sig_type=std_logic lab=ginj}
@@ -232,7 +232,7 @@ T {L 19u: 20 kohm, keeps the tone off M16} 1500 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 800 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 770 0 1 {name=l96 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1880 830 0 1 {name=l97 sig_type=std_logic lab=ginj}
-T {7u x 7u: 100 fF, 3 x the M15 gate} 1920 840 0 0 0.2 0.2 {}
+T {10u x 10u: 200 fF, 3 x the M15 gate} 1920 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cwn1
 m=1
 value=3f
