@@ -47,7 +47,7 @@ xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 
 .control
 save v(ring) v(lop) v(lon) i(vring) i(vbal) i(vdac) v(vdd_ring) i(vitune) i(viinj)
-+ v(itune) v(xdac.dref) v(xdac.sum)
++ v(xdac.dref) v(xdac.sum)
 
 * ---------------------------------------------------------------- code sweep
 * Windows open at 120 ns, once itune has settled
@@ -73,14 +73,12 @@ foreach c 0 64 127
     meas tran itune_mean avg i(vitune) from=120n to=170n
     meas tran iinj_mean avg i(viinj) from=120n to=170n
 
-    * Settling: last time each bias node leaves 1% of its final level
-    meas tran vitune_end avg v(itune) from=160n to=170n
+    * Settling: last time the DAC reference and the itune mirror gate leave
+    * 1% of their final levels. The ring's ripple on itune itself exceeds 1%.
     meas tran vdref_end avg v(xdac.dref) from=160n to=170n
     meas tran vsum_end avg v(xdac.sum) from=160n to=170n
-    let vitune_band = 0.99 * vitune_end
     let vdref_band  = 0.99 * vdref_end
     let vsum_band   = 1.01 * vsum_end
-    meas tran t_itune when v(itune)=$&vitune_band cross=last
     meas tran t_dref when v(xdac.dref)=$&vdref_band cross=last
     meas tran t_sum when v(xdac.sum)=$&vsum_band cross=last
     let lop_mid = 0.5 * (lop_max + lop_min)
@@ -95,9 +93,10 @@ foreach c 0 64 127
     let lon_dc     = lon_mean
     let itune_ua   = itune_mean * 1e6
     let iinj_ua    = iinj_mean * 1e6
-    let settle_ns  = (vecmax(t_itune) - 10e-9) * 1e9
     let t_dref_ns  = (t_dref - 10e-9) * 1e9
     let t_sum_ns   = (t_sum - 10e-9) * 1e9
+    compose settle_all values $&t_dref_ns $&t_sum_ns
+    let settle_ns  = vecmax(settle_all)
     let i_ring_ua  = -iring * 1e6
     let i_balun_ua = -ibal * 1e6
     let i_dac_ua   = -idac * 1e6
