@@ -16,9 +16,10 @@ C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=ib_bal}
 C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=ib_mix}
 C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vss}
-T {M30 and M31 take a share off the base and the unit feed that grows with vdd,
-because the ring runs faster at high supply. Their gates sit on the IREF diode,
-so the share also grows at the fast corner and follows no resistor.
+T {M30 and M31 take a share off the base and the unit feed that grows with vdd
+and at the fast corner, because the ring runs faster there. Their gates sit at vss,
+so the share is a PMOS current that follows no resistor. Gates on the IREF diode
+left them below threshold at every corner but ff_hot_high.
 itune settles about 40 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,7 +75,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {2 x 4u, 4 x M3: 10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=4.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=6.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -82,7 +83,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 4.5u: 15 uA feed for the unit reference} 680 240 0 0 0.2 0.2 {}
+T {W 6.6u: 22 uA feed, M31 takes its share back} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +138,7 @@ C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {W 16u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=7.5 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=11 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -145,7 +146,7 @@ C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 7.5u L 4u: code 0 current, 160 LSBs} 1520 440 0 0 0.2 0.2 {}
+T {W 11u L 4u: 37 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -155,25 +156,25 @@ C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {matches the bit switches} 1940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=1.6 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 220 570 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l62 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 1.6u: a share off the base that grows with vdd
-and at fast corners, MOS only, so no poly corner} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 0.42u L 1u: gate at vss, about 6 uA at 1.62 V ss
+and 16 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=1.67 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {W 1.2u: the same share off the unit feed} 680 640 0 0 0.2 0.2 {}
+T {L 1.67u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
