@@ -76,3 +76,93 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
      - The case held in a changed form. The DAC now carries a supply-tracking current from a poly resistor, which overcorrects: at ss_hot and ss_cold (1.62 V) code 127 reaches only 2327 and 2067 MHz in the sign-off run, while at ff 1.62 V and ss 1.98 V the range covers 2.44 GHz (at ff_cold_low code 127 reaches 2488 MHz, 12 MHz short of the 2.50 GHz budget edge). The span must be sized from ring runs at all eight corners, with the tracking current taken from a source that does not follow the resistor corner. Open.
      - The ring free-running bench of the block design runs (bench/block/ring.toml), at the four locked corners and the four crossings. The code search fails at both ss corners in every whole-circuit bench, which the open list names. Rows for the frequencies of codes 0 and 127 at the crossings follow with the fix.
+
+2. Findings on the first cut
+============================
+
+The first whole circuit was reviewed from its netlists, its benches and its sign-off run, and the plan was changed in its budgets and benches. No requirement was eased. The table below keeps each finding with the fix taken and what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R13
+     - high
+     - The mixer's own baseband noise (0.93 uV/rtHz at 100 kHz at tt, mostly the RF pair's 21 kohm gate feeds) was about three times the signal of 1 Mb/s GFSK, at every input level, because A and the lock range both grow with the tone.
+     - Baseband noise budgeted against the FM-to-AM gain (0.034 mV/MHz for each nV/rtHz, a demodulated SNR of 3.4). The mixer was reworked: the doubler's mean current is fixed by a mirror, the gate feeds are 7.7 kohm, and the pole has its own capacitor. The flat part is now about 300 nV/rtHz against about 36, and the RF pair's own flicker noise is two thirds of it. Open.
+     - Baseband bench (.noise, an estimate) at every locked corner, row baseband_noise of the project's design configuration, which stands in the open list. The model's BER (row sensitivity, stretch) is not built yet.
+   * - R14
+     - high
+     - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
+     - Ring nodes carry about 16 fF of device capacitance, and the starving, mirror and DAC reference devices were sized from the kit's mismatch coefficients. The sigma at code 64 is 1.09% over 10 samples at tt. Removing the estimated wire loads still moves code 0 by 27%, against 15%. Open.
+     - The ring mismatch run (bench/block/ring_mismatch.spice, 10 samples at tt) and row lo_leak_mismatch, whose samples must all find a code.
+   * - R15
+     - high
+     - The tuning span moved with the corner by more than its width, and the DAC's supply tracking through a poly resistor overcorrected at 1.62 V.
+     - The poly tracking is replaced by MOS devices that follow the supply and the process and no resistor. The span at the crossings is covered by the span bench.
+     - Span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration. The code search in every whole-circuit bench.
+   * - R16
+     - medium
+     - The lock range spread to about 154 MHz at ff_cold, so the FM-to-AM gain there fell to a third of its typical value.
+     - The -50 dBm lock range is held to 36 to 90 MHz at every corner with the injection current a fixed share of itune.
+     - The lock-edge sweep (make lock-edges) and rows lock_range and fm_gain.
+   * - R17
+     - medium
+     - The 2 MHz pole came from the 2 pF pin load, so a light load would move it about seven times.
+     - A MOS gate capacitor on each output sets the pole. It lies at 1.53 to 2.44 MHz for 0 and 2 pF at all sixteen crossings.
+     - The filter-pole run (bench/block/shm_pole.spice) at the crossings (make crossings).
+   * - R18
+     - medium
+     - The whole CI run took 171 to 245 CPU-minutes, mostly because the front end reached full current about 400 ns after the supply ramp and every code search repeated that start-up.
+     - The LNA settles 89 to 131 ns after the ramp and the DAC reference within 45 ns. The search counts from 250 ns, the chain's step moved to 1.15 us and the leakage window ends at 300 ns.
+     - The CI run's wall time and each bench's CPU, in the README.
+   * - R19
+     - low
+     - Two open items were notes about tools rather than unmet figures.
+     - The tool notes cover both, and the items are gone.
+     - None needed.
+
+3. Findings on the revised plan
+===============================
+
+The changed plan was reviewed once more by hand calculation against the budgets. The table below keeps those findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R20
+     - high
+     - With the injection current a fixed share of itune, 60 MHz at typical falls to 33 MHz at ss_hot, so a small centre shift fails the 30 MHz row.
+     - Typical lock range of 65 to 75 MHz. The LNA's gain was found to hold within 1 dB over the locked corners once settled (the first cut's 4 dB loss at ss_hot was its slow start-up), so the gain spread is no longer the main term.
+     - Rows lock_range and fm_gain, and the lock-edge sweep at each corner.
+   * - R21
+     - medium
+     - The RF pair's own shot noise spends nearly all of the baseband budget, and a poly gate feed quiet at baseband would load the RF.
+     - Noise budgeted source by source at the pair. The baseband bench prints the shares of the pair, its flicker part, the gate feeds, RL, the filter resistors and the doubler.
+     - Baseband bench.
+   * - R22
+     - medium
+     - The search may leave a whole LSB, more than the half-range at -60 dBm.
+     - The search keeps the nearer of the interpolated code and its neighbour, and the error is printed.
+     - centre_error_mhz in every whole-circuit bench.
+   * - R23
+     - medium
+     - The first cut used 171 to 245 CPU-minutes before the new benches, the extracted core and the faults.
+     - Shorter search and main windows (R18).
+     - The CI wall time and each bench's CPU, in the README.
+   * - R24
+     - low
+     - The typical column of the budget did not follow from its own lines.
+     - SNR taken at the highest pole, and the noise budget at 36 nV/rtHz for 1.2 mV/MHz.
+     - Baseband bench and row fm_gain.

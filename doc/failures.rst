@@ -100,6 +100,27 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.6 Control-block traps
    In the ngspice control block, max() picks up a two-argument function from the kit's models, so vecmax and vecmin are used, and sum() is taken over the same way, so mean() is used. An option temp line must follow reset, which reloads the corner's temperature. The per-device noise vectors of .noise appear only when the command is given its points-per-summary argument.
 
+5.7 Runaway at ff with long mirror diodes
+   Diodes of L 2 feeding starving devices of L 0.5 gave a mirror ratio that grew at ff, so the ring ran unstarved at 3.5 to 6 GHz. The diodes share the starving devices' 0.5 um length.
+
+5.8 Fast low-swing mode
+   Strong switches with light gate caps let the ring settle into a fast low-swing mode at ff_cold_high (6.3 GHz at code 0). The switches went back to 2/4 with 1/0.5 gate capacitors on each node.
+
+5.9 Stage-1 injection too weak
+   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 now carries twice itune, the stage's own starving device is small and C1 is 200 fF, which gives 36 MHz on the block bench.
+
+5.10 Supply share below threshold
+   With their gates on the IREF diode, the share devices M30 and M31 sat below threshold at every corner but ff_hot_high, so the tuning current was flat and the code-0 spread from ss_cold to ff_cold was 1.50. Their gates moved to vss, with a larger base and feed, which cut the spread to 1.25.
+
+5.11 Ring stopped at ff and high supply
+   At ff and 1.98 V with 18 uA or less of tuning current, the ring swung only 0.71 to 1.19 V about mid-rail or stopped, so its frequency was set by the inverters rather than the starving current, and at ff_hot_high it did not oscillate at code 0.
+
+5.12 DAC compressed at 1.62 V
+   The code-127 current fell from 43 uA at 1.98 V to 36.8 uA at 1.62 V for lack of headroom at the sum node and the bit devices, which capped code 127 at ss_cold.
+
+5.13 Bias outputs 35% low
+   The 2.5 uA branch that feeds the PMOS bias diode came from a device of W 0.75 beside a reference diode of W 6. The narrow device passed 35% less than its width ratio, so ib_lna, ib_bal and ib_mix were 13, 13 and 6.4 uA instead of 20, 20 and 10 uA, the LNA ran at 0.79 mA and the noise figure reached 6.5 dB at ss_hot. The reference diode, the bias branch and the two feeds are now built from one 0.75/4 unit.
+
 6. Whole circuit
 ================
 
