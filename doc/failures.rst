@@ -119,7 +119,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    The code-127 current fell from 43 uA at 1.98 V to 36.8 uA at 1.62 V for lack of headroom at the sum node and the bit devices, which capped code 127 at ss_cold.
 
 5.13 Bias outputs 35% low
-   The 2.5 uA branch that feeds the PMOS bias diode came from a device of W 0.75 beside a reference diode of W 6. The narrow device passed 35% less than its width ratio, so ib_lna, ib_bal and ib_mix were 13, 13 and 6.4 uA instead of 20, 20 and 10 uA, the LNA ran at 0.79 mA and the noise figure reached 6.5 dB at ss_hot. The reference diode, the bias branch and the two feeds are now built from one 0.75/4 unit.
+   The 2.5 uA branch that feeds the PMOS bias diode came from a device of W 0.75 beside a reference diode of W 6, and the PMOS outputs from devices twice the diode's width. The narrow devices passed less than their width ratios, so ib_lna, ib_bal and ib_mix were 13, 13 and 6.4 uA instead of 20, 20 and 10 uA, the LNA ran at 0.79 mA and the noise figure reached 6.5 dB at ss_hot. The reference diode, the bias branch and the two feeds are now built from one 0.75/4 unit, and the PMOS mirror from one 2/1 unit, which gives 19.2 to 19.9 uA at the locked corners and a noise figure of 5.1 dB or less.
 
 6. Whole circuit
 ================
