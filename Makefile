@@ -22,6 +22,13 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	$(XSCHEM) -o build $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
+# Drawn cells, written to build/layout by Magic in batch
+.PHONY: layout
+layout:
+	@rm -rf build/layout && mkdir -p build/layout $(HOME)
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/div_balun.tcl </dev/null
+	@test -s build/layout/div_balun.mag || { echo "no build/layout/div_balun.mag"; exit 1; }
+
 typical: netlists
 	signoff sim signoff/lirlock.toml chain --corner tt
 

@@ -49,35 +49,3 @@ C {devices/lab_pin.sym} 1880 -30 0 1 {name=l16 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1880 30 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {RS equal to RD for equal swings} 1920 40 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 200 0 0 {name=Cwin
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 170 0 1 {name=l19 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 200 230 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {estimated wire load, 10 um on in} 240 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 200 0 0 {name=Cwdrive
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 170 0 1 {name=l21 sig_type=std_logic lab=drive}
-C {devices/lab_pin.sym} 620 230 0 1 {name=l22 sig_type=std_logic lab=vss}
-T {estimated wire load, 10 um on drive} 660 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 200 0 0 {name=Cwoutp
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 170 0 1 {name=l23 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 1040 230 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {estimated wire load, 30 um on outp} 1080 240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 200 0 0 {name=Cwoutn
-m=1
-value=6f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 170 0 1 {name=l25 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l26 sig_type=std_logic lab=vss}
-T {estimated wire load, 30 um on outn} 1500 240 0 0 0.2 0.2 {}
