@@ -5,12 +5,13 @@
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CELLS   := lna balun shm ring_div div_balun bias_dac
+DRAWN   := div_balun
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 NETLIST := $(CELLS:%=build/%.spice)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists typical test crossings lock-edges clean
+.PHONY: all netlists layout typical test crossings lock-edges clean
 
 all: typical
 
@@ -23,17 +24,14 @@ build/%.spice: xschem/%.sch xschem/xschemrc
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # Drawn cells, written to build/layout by Magic in batch
-.PHONY: layout
 layout:
 	@rm -rf build/layout && mkdir -p build/layout $(HOME)
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/div_balun.tcl </dev/null
-	@test -s build/layout/div_balun.mag || { echo "no build/layout/div_balun.mag"; exit 1; }
+	@for cell in $(DRAWN); do \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$$cell.tcl </dev/null || exit 1; \
+	  test -s build/layout/$$cell.mag || { echo "no build/layout/$$cell.mag"; exit 1; }; \
+	done
 
-typical: netlists
-	signoff sim signoff/lirlock.toml chain --corner tt
-
-# Every configuration in signoff/ is run whole, then the open items are listed
-test: netlists
+test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
@@ -47,7 +45,7 @@ crossings: netlists
 	signoff sim bench/block/ring_cross.toml span -j 8 --out build/crossings/ring | tee build/crossings_ring.txt
 
 # Both edges of the -50 dBm lock range at each locked corner, outside CI
-lock-edges: netlists
+lock-edges: netlists layout
 	signoff sim bench/block/chain.toml lock_edges --corner tt,ss_hot,ss_cold,ff_cold --at direction=-1,1 \
 	  -j 8 --out build/lock_edges | tee build/lock_edges.txt
 
