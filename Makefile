@@ -31,6 +31,9 @@ layout:
 	  test -s build/layout/$$cell.mag || { echo "no build/layout/$$cell.mag"; exit 1; }; \
 	done
 
+typical: netlists layout
+	signoff sim signoff/lirlock.toml chain --corner tt
+
 test: netlists layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
