@@ -84,7 +84,7 @@ C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
 T {W 6.6u: 22 uA feed, M31 takes its share back} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -92,8 +92,8 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l30 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {W 4u L 2u: feed diode} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=M9 W=4 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 16u L 1u: feed diode, low overdrive keeps M7 saturated at 1.62 V} 1100 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=M9 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 1480 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 230 0 1 {name=l34 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l35 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1480 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {copies the feed into dref} 1520 240 0 0 0.2 0.2 {}
+T {W 16u L 1u: copies the feed into dref} 1520 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.42 L=1 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {96 units: 156 nA a unit} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=32 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -119,8 +119,8 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {W 32u L 2u: low overdrive for headroom at 1.62 V} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M12 W=32 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 64u L 1u: low overdrive, so M14 and the bits stay saturated at 1.62 V} 260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M12 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -129,7 +129,7 @@ C {devices/lab_pin.sym} 640 430 0 1 {name=l46 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l47 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
 T {same as M11: itune equals the sum} 680 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M13 W=16.0 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M13 W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -137,7 +137,7 @@ C {devices/lab_pin.sym} 1060 370 0 1 {name=l49 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {W 16u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
+T {W 32u L 1u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=11 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
