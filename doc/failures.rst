@@ -77,7 +77,13 @@ Each failure met in design is kept here with its cause and its fix, by block.
    RL and RF of 41 kohm with 0.26 pF gave a pole near 15 MHz without the 2 pF pin load. A MOS gate capacitor on each output now sets the pole, 1.53 to 2.44 MHz for 0 and 2 pF at all sixteen crossings, because its capacitance moves far less with the corner than MIM.
 
 4.11 Baseband noise over the demodulation budget
-   The flat part of the baseband noise is 284 to 329 nV/rtHz at the locked corners (an estimate), against about 36 nV/rtHz for a demodulated SNR of 3.4. The RF pair's own flicker noise is 64 to 77% of it and the gate feeds 19 to 29%. The pair turns its gate-referred baseband noise into output with gm RL, but the RF only with gm RL times half the tail's 2f depth, so the ratio of signal to noise is set by the RF drive and the pair's own noise and not by RL or current. Pair sizes from W 20 to 400 and L 0.15 to 1, gate feeds from 360 ohm to 7.7 kohm and tail currents from 0.2 to 0.5 mA were tried, and none came within a factor of 10. This is open.
+   The flat part of the baseband noise is 284 to 329 nV/rtHz at the locked corners (an estimate), against about 36 nV/rtHz for a demodulated SNR of 3.4. The RF pair's own flicker noise is 64 to 77% of it and the gate feeds 19 to 29%. The pair turns its gate-referred baseband noise into output with gm RL, but the RF only with gm RL times half the tail's 2f depth, so the ratio of signal to noise is set by the RF drive and the pair's own noise and not by RL or current. It is open after three recorded attempts, whose best noise per mV of A at the worst corner is 32.7 nV/rtHz against 1.16:
+
+   a. Pair sizes from W 20 to 400 and L 0.15 to 1, gate feeds from 360 ohm to 7.7 kohm and tail currents from 0.2 to 0.5 mA, with the NMOS pair. None came within a factor of 10. The design kept is W 40, L 0.25, 7.7 kohm feeds (46.5 nV/rtHz per mV of A at ss_hot).
+   b. A PMOS RF pair and doubler from vdd, with RL to vss. The pair's flicker noise fell to 6% of the total and the noise to 57 to 71 nV/rtHz, but A fell to 2.5 to 6 mV, because the PMOS doubler turns the same LO into much less 2f tail current. At 2.5 mV the 0.3 mV/MHz FM-to-AM gain at ss_hot would need a lock range under 29 MHz, below the 30 MHz row, so it was not kept.
+   c. Quieter gate feeds and more RF from the balun. A 3.9 kohm feed with a sharper LO gave 32.7 nV/rtHz per mV of A at ss_hot, but it moved the conversion phase by 45 to 58 degrees and cut A at ff_cold by 25%. A 1.2 kohm feed pushed the balun's phase error to 5.9 degrees at ff_cold. A larger balun lowered its gain, because the topology's gain per side is already 0.87 of its ceiling of one. None of these was kept.
+
+   The budget needs either an RF drive at the pair about 30 times larger than the LNA and balun give, or a mixer whose RF device does not see its own baseband noise at the output (a transconductor below a switching pair), which is a change of architecture.
 
 5. Ring divider, its balun and the bias DAC
 ==========================================
