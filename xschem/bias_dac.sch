@@ -21,7 +21,7 @@ and at the fast corner, because the ring runs faster there. Their gates sit at v
 so the share is a PMOS current that follows no resistor. Gates on the IREF diode
 left them below threshold at every corner but ff_hot_high.
 itune settles about 40 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=0.75 L=4 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,8 +29,8 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {8 units of 0.75u/4u: IREF diode, one unit for every mirror off it} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=0.75 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 6u L 4u: IREF diode, strong inversion for matching} 260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l7 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {1 unit: 2.5 uA into M3} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {same as M1: 20 uA into M3} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {unit 2u/1u: bias diode} 1100 40 0 0 0.2 0.2 {}
+T {8 units of 2u/1u: bias diode} 1100 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M4 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=ib_lna}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {8 units of M3: 20 uA} 1520 40 0 0 0.2 0.2 {}
+T {8 units, 1:1 with M3: 20 uA} 1520 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M5 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1900 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 30 0 1 {name=l18 sig_type=std_logic lab=ib_bal}
 C {devices/lab_pin.sym} 1860 0 0 0 {name=l19 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1900 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {8 units of M3: 20 uA} 1940 40 0 0 0.2 0.2 {}
+T {8 units, 1:1 with M3: 20 uA} 1940 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M6 W=2 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {4 units of M3: 10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=0.75 L=4 nf=1 mult=9 model=nfet_01v8 spiceprefix=X
+T {4 units, 1:2 with M3: 10 uA} 260 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=6.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {9 units: 22 uA feed, M31 takes its share back} 680 240 0 0 0.2 0.2 {}
+T {W 6.6u: 22 uA feed, M31 takes its share back} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {W 32u L 1u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=0.75 L=4 nf=1 mult=15 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=11 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {15 units: 37 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
+T {W 11u L 4u: 37 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
