@@ -12,7 +12,7 @@
 .param ampl      = 0
 .param f_tone    = 2.44e9
 .param step_hz   = 0
-.param step_time = 1.15u
+.param step_time = 1.2u
 .param ramp_s    = 10n
 .param t_rise    = 10n
 
@@ -32,7 +32,7 @@ alterparam code = $code
 alterparam f_tone = $f2_code
 alterparam step_hz = 1e6
 reset
-tran 1p 1.87u 0 4p
+tran 1p 1.92u 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 let vout = v(outp) - v(outn)
 let port = v(port)
@@ -41,11 +41,11 @@ wrdata wave.txt lo vout port rf
 
 echo "f_tone_hz = $f2_code" >> record.txt
 echo "step_hz = 1e6" >> record.txt
-echo "step_time_s = 1.15e-6" >> record.txt
+echo "step_time_s = 1.2e-6" >> record.txt
 echo "ramp_s = 10e-9" >> record.txt
-echo "before_start_s = 0.95e-6" >> record.txt
-echo "before_stop_s = 1.15e-6" >> record.txt
-echo "after_start_s = 1.67e-6" >> record.txt
-echo "after_stop_s = 1.87e-6" >> record.txt
+echo "before_start_s = 1.0e-6" >> record.txt
+echo "before_stop_s = 1.2e-6" >> record.txt
+echo "after_start_s = 1.72e-6" >> record.txt
+echo "after_stop_s = 1.92e-6" >> record.txt
 .endc
 .end
