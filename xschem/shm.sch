@@ -181,52 +181,3 @@ C {devices/lab_pin.sym} 2680 600 0 0 {name=l80 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 2720 630 0 0 {name=l81 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2720 600 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {matches CF5} 2760 590 0 0 0.2 0.2 {}
-T {Wire loads} 390 800 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 900 0 0 {name=Cw_rfp m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 870 0 0 {name=l83 sig_type=std_logic lab=rfp}
-C {devices/lab_pin.sym} 450 930 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {estimated wire load} 490 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 900 0 0 {name=Cw_rfn m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 870 0 0 {name=l85 sig_type=std_logic lab=rfn}
-C {devices/lab_pin.sym} 900 930 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {estimated wire load} 940 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1350 900 0 0 {name=Cw_gate5 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1350 870 0 0 {name=l87 sig_type=std_logic lab=gate5}
-C {devices/lab_pin.sym} 1350 930 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {estimated wire load} 1390 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 900 0 0 {name=Cw_gate6 m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 870 0 0 {name=l89 sig_type=std_logic lab=gate6}
-C {devices/lab_pin.sym} 1800 930 0 0 {name=l90 sig_type=std_logic lab=vss}
-T {estimated wire load} 1840 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2250 900 0 0 {name=Cw_drain5 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2250 870 0 0 {name=l91 sig_type=std_logic lab=drain5}
-C {devices/lab_pin.sym} 2250 930 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {estimated wire load} 2290 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 900 0 0 {name=Cw_drain6 m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 870 0 0 {name=l93 sig_type=std_logic lab=drain6}
-C {devices/lab_pin.sym} 2700 930 0 0 {name=l94 sig_type=std_logic lab=vss}
-T {estimated wire load} 2740 890 0 0 0.2 0.2 {}
-C {devices/capa.sym} 450 1100 0 0 {name=Cw_tail m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 450 1070 0 0 {name=l95 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 450 1130 0 0 {name=l96 sig_type=std_logic lab=vss}
-T {estimated wire load} 490 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 1100 0 0 {name=Cw_src m=1 value=6f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 900 1070 0 0 {name=l97 sig_type=std_logic lab=src}
-C {devices/lab_pin.sym} 900 1130 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {estimated wire load} 940 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1350 1100 0 0 {name=Cw_gate7 m=1 value=12f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1350 1070 0 0 {name=l99 sig_type=std_logic lab=gate7}
-C {devices/lab_pin.sym} 1350 1130 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {estimated wire load} 1390 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 1100 0 0 {name=Cw_gate8 m=1 value=12f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1800 1070 0 0 {name=l101 sig_type=std_logic lab=gate8}
-C {devices/lab_pin.sym} 1800 1130 0 0 {name=l102 sig_type=std_logic lab=vss}
-T {estimated wire load} 1840 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2250 1100 0 0 {name=Cw_outp m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2250 1070 0 0 {name=l103 sig_type=std_logic lab=outp}
-C {devices/lab_pin.sym} 2250 1130 0 0 {name=l104 sig_type=std_logic lab=vss}
-T {estimated wire load} 2290 1090 0 0 0.2 0.2 {}
-C {devices/capa.sym} 2700 1100 0 0 {name=Cw_outn m=1 value=16f footprint=1206 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 2700 1070 0 0 {name=l105 sig_type=std_logic lab=outn}
-C {devices/lab_pin.sym} 2700 1130 0 0 {name=l106 sig_type=std_logic lab=vss}
-T {estimated wire load} 2740 1090 0 0 0.2 0.2 {}
