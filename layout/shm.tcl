@@ -4,7 +4,7 @@
 
 # Coordinates are in um from each PCell's own origin. The pin and contact
 # offsets below are those that the sky130A PCells draw for these sizes.
-# The cell is mirrored about x = 0: the rfp, lop and outn side on the left.
+# The cell is mirrored about x = 0, with rfp, lop and outn on the left.
 
 file mkdir build/layout
 load shm -force
@@ -40,10 +40,12 @@ proc pin {name index layer x1 y1 x2 y2} {
     port make $index
 }
 
+# Box of half sizes dx and dy about (x, y)
 proc at {x y dx dy} {
     list [expr {$x - $dx}] [expr {$y - $dy}] [expr {$x + $dx}] [expr {$y + $dy}]
 }
 
+# Contacts with their metal pads
 proc via1 {x y} {
     rect metal1 {*}[at $x $y 0.13 0.19]
     rect metal2 {*}[at $x $y 0.19 0.13]
@@ -62,6 +64,7 @@ proc via3 {x y} {
     rect via3   {*}[at $x $y 0.16 0.16]
 }
 
+# Row centres
 set ym 36.5
 set y7 47.0
 set y5 58.0

@@ -1,5 +1,5 @@
 # ============================================================================
-# layout_png.py   PNG view of a drawn cell's GDS
+# layout_png.py   PNG views of the drawn cells' GDS
 # ============================================================================
 
 import os
@@ -7,21 +7,22 @@ import sys
 
 import klayout.lay as lay
 
-cell = sys.argv[1] if len(sys.argv) > 1 else "div_balun"
-gds = f"build/layout/{cell}.gds"
-png = f"doc/plots/{cell}.png"
+cells = sys.argv[1:] or ["div_balun", "shm"]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-if not os.path.isfile(gds):
-    sys.exit(f"no {gds}: run make layout first")
+for cell in cells:
+    gds = f"build/layout/{cell}.gds"
+    png = f"doc/plots/{cell}.png"
+    if not os.path.isfile(gds):
+        sys.exit(f"no {gds}: run make layout first")
 
-view = lay.LayoutView()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
-view.load_layout(gds, True)
-view.load_layer_props(layers)
-view.max_hier()
-view.zoom_fit()
-view.save_image(png, 640, 560)
-print(f"wrote {png}")
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.load_layout(gds, True)
+    view.load_layer_props(layers)
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(png, 640, 560)
+    print(f"wrote {png}")
