@@ -73,7 +73,7 @@ destroy all
 * power of the tuning current, so the law through both codes is solved for its
 * exponent, with the DAC's code 0 current worth base_units LSBs, and its slope
 * is read where twice the frequency crosses 2.44 GHz.
-let base_units    = 160
+let base_units    = 145
 let f2_code0_hz   = $f2_low
 let f2_code127_hz = $f2_high
 let exponent      = ln(f2_code127_hz / f2_code0_hz) / ln((base_units + 127) / base_units)

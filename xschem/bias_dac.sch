@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {W 32u L 1u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=11 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 11u L 4u: 37 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
+T {W 10u L 4u: 33 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {matches the bit switches} 1940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -164,9 +164,9 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l62 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 0.42u L 1u: gate at vss, about 6 uA at 1.62 V ss
-and 16 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=1.67 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 0.42u L 2u: gate at vss, about 3 uA at 1.62 V ss
+and 9 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=3.34 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {L 1.67u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
+T {L 3.34u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -17,7 +17,7 @@ T {Stage 1 (M17, M12, M9, M4) carries M15 and drives n1.
 Each ring node carries about 16 fF of gates and junctions.
 The tap is n3, the input of stage 1. Each tap moves theta by
 120 degrees at twice the LO, and n3 gives a rising step.} -300 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -25,8 +25,8 @@ C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W 2u L 0.5u: itune diode, same L as the starving devices, so 4:1 holds at every corner} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=2 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 2u L 0.25u: itune diode, same L as the starving devices, so the ratios hold at every corner} 260 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -34,8 +34,8 @@ C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 0 0 0 {name=l7 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {W 2u: copies itune into M3} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 2u L 0.25u: copies itune into M3} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=4 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -43,8 +43,8 @@ C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {W 4u L 0.5u: PMOS diode, 4:1 to the starving devices} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M17 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 4u L 0.25u: PMOS diode, 4:1 to the starving devices of stages 1 and 2} 1100 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M17 W=16 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=ps1}
 C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {W 16u nf 4: 4 x itune, shared drains keep ps small} 1520 40 0 0 0.2 0.2 {}
+T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 1520 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M12 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=ring}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M4 W=2 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M4 W=2 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,8 +79,8 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 2u nf 4: 1 x itune, M15 adds 2 x itune} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M18 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 2u L 0.25u nf 4: 1 x itune, M15 adds 2 x itune} 680 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M18 W=16 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 1060 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l30 sig_type=std_logic lab=ps2}
 C {devices/lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {W 16u nf 4: 4 x itune, shared drains keep ps small} 1100 240 0 0 0.2 0.2 {}
+T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 1100 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=M13 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +107,7 @@ C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=8 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -115,8 +115,8 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {W 8u nf 4: 4 x itune} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M19 W=16 L=0.5 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
+T {W 8u L 0.25u nf 4: 4 x itune} 260 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M19 W=22 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 640 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 430 0 1 {name=l46 sig_type=std_logic lab=ps3}
 C {devices/lab_pin.sym} 600 400 0 0 {name=l47 sig_type=std_logic lab=vpbias}
 C {devices/lab_pin.sym} 640 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {W 16u nf 4: 4 x itune, shared drains keep ps small} 680 440 0 0 0.2 0.2 {}
+T {W 22u L 0.25u nf 4: 5.5 x itune, so n3 reaches the rail with the balun on it} 680 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M14 W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +143,7 @@ C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 1520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M6 W=8 L=0.5 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M6 W=9 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +151,7 @@ C {devices/lab_pin.sym} 1900 370 0 1 {name=l57 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {W 8u nf 4: 4 x itune} 1940 440 0 0 0.2 0.2 {}
+T {W 9u L 0.25u nf 4: 4.5 x itune, n3 also carries the LO balun} 1940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
