@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {4 units, 1:2 with M3: 10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=6.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=5.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 6.6u: 22 uA feed, M31 takes its share back} 680 240 0 0 0.2 0.2 {}
+T {W 5.6u: 19 uA feed, an LSB of 10 MHz or less at ff_cold} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1900 170 0 1 {name=l37 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {96 units: 156 nA a unit} 1940 240 0 0 0.2 0.2 {}
+T {96 units: about 130 nA a unit} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {W 0.42u L 2u: gate at vss, about 3 uA at 1.62 V ss
 and 9 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=3.34 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -174,7 +174,7 @@ C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {L 3.34u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
+T {L 3.9u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +183,7 @@ C {devices/lab_pin.sym} 1060 570 0 1 {name=l69 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l71 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit 0.42u/1u, 156 nA, 1 unit} 1100 640 0 0 0.2 0.2 {}
+T {unit 0.42u/1u, about 130 nA, 1 unit} 1100 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
