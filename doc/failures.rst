@@ -89,7 +89,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
 ==========================================
 
 5.1 Frequency barely following itune
-   With wide starving devices (8/0.5) the charge of their source nodes set the edges, so the frequency followed itune only as about I^0.25, with a fast low-swing mode at ff. The starving devices are now 0.5/0.25.
+   With wide starving devices (8/0.5) the charge of their source nodes set the edges, so the frequency followed itune only as about I^0.25, with a fast low-swing mode at ff. The starving devices became 0.5/0.25 in the first cut, and their later growth for mismatch brought the same effect back (5.11).
 
 5.2 DAC compressed at ss_cold and 1.62 V
    PMOS units of 1/1 at 5 uA needed 1.3 to 1.4 V of gate drive there and pushed the NMOS mirrors into triode. The units are now PMOS 4/1 and NMOS 2/1.
@@ -119,13 +119,25 @@ Each failure met in design is kept here with its cause and its fix, by block.
    With their gates on the IREF diode, the share devices M30 and M31 sat below threshold at every corner but ff_hot_high, so the tuning current was flat and the code-0 spread from ss_cold to ff_cold was 1.50. Their gates moved to vss, with a larger base and feed, which cut the spread to 1.25.
 
 5.11 Ring stopped at ff and high supply
-   At ff and 1.98 V with 18 uA or less of tuning current, the ring swung only 0.71 to 1.19 V about mid-rail or stopped, so its frequency was set by the inverters rather than the starving current, and at ff_hot_high it did not oscillate at code 0.
+   At ff and 1.98 V with 18 uA or less of tuning current, the ring swung only 0.71 to 1.19 V about mid-rail or stopped, so its frequency was set by the inverters rather than the starving current, and at ff_hot_high it did not oscillate at code 0. The wide starving devices of L 0.5 sat in triode there, and their channel and junction capacitance on the internal source nodes set the edges. Moving the starving devices between the switch and the output cured the swing but ran the ring three to four times slow. Starving devices and mirror diodes at L 0.25 with the same widths keep full swing at every crossing and code, with stage 3 (which also drives the LO balun) at 5.5 and 4.5 times itune.
 
 5.12 DAC compressed at 1.62 V
-   The code-127 current fell from 43 uA at 1.98 V to 36.8 uA at 1.62 V for lack of headroom at the sum node and the bit devices, which capped code 127 at ss_cold.
+   The PMOS diodes of the unit feed and the sum needed 1.37 to 1.49 V at ss_cold and 1.62 V, which pushed the feed source and the base source into triode and cut the code-127 range to 12.8 uA against 16.2 uA at 1.98 V. The feed mirror is now 16/1 and the sum mirror 64/1, which leaves 0.36 and 0.42 V on those nodes and a range of 21.4 uA.
 
 5.13 Bias outputs 35% low
    The 2.5 uA branch that feeds the PMOS bias diode came from a device of W 0.75 beside a reference diode of W 6, and the PMOS outputs from devices twice the diode's width. The narrow devices passed less than their width ratios, so ib_lna, ib_bal and ib_mix were 13, 13 and 6.4 uA instead of 20, 20 and 10 uA, the LNA ran at 0.79 mA and the noise figure reached 6.5 dB at ss_hot. The reference diode, the bias branch and the two feeds are now built from one 0.75/4 unit, and the PMOS mirror from one 2/1 unit, which gives 19.2 to 19.9 uA at the locked corners and a noise figure of 5.1 dB or less.
+
+5.14 Ring sped up by 4% when the LO balun lost its wire loads
+   Once the LO balun was drawn, its estimated wire loads left the schematic, and the ring's design runs, which still used that schematic, ran 4% faster and fell into the low-swing mode of 5.11 at ff_cold. The ring's design runs and the span rows now load the ring with the extracted LO balun, as the whole circuit does.
+
+5.15 Mismatch of the short mirrors
+   A mirror's current mismatch at a fixed current scales about as 1/L, so the L 0.25 diodes of 5.11 raised the sigma of twice the frequency at code 64 from 1.19% to 3.2% (10 samples at tt, against 1.3%). Diodes at L 0.5 beside starving devices at L 0.25 let the mirror ratio drift with the corner, as in 5.7. This is open after four recorded reworks of the ring (5.9 to 5.11 and this one), each of which kept the swing or the span before the sigma.
+
+5.16 LSB over 10 MHz at ff_cold
+   With the L 0.25 ring the step per code at ff_cold was 11.3 MHz. The DAC unit was made 15% smaller, which gives 9.7 MHz there, with codes 0 and 127 still beyond 2.35 and 2.54 GHz at every locked corner.
+
+5.17 Span missed at two crossings
+   At ff, 1.62 V and 70 C (ff_hot_low and its passives-against twin) code 0 sits at 2.48 GHz, so no code centres the ring there, because the MOS supply share barely acts at low supply. At ff_hot_high the step per code is 10.6 MHz. Both are open and stand as rows of the project's design configuration.
 
 6. Whole circuit
 ================
@@ -137,16 +149,38 @@ Each failure met in design is kept here with its cause and its fix, by block.
    The ring's frequency bows against the code, so a straight line through codes 0 and 127 landed four codes high, 15 MHz from 2.44 GHz against a 4.2 MHz LSB, and the run failed as it must. The search now interpolates inside a shrinking bracket for up to four steps before the neighbour comparison.
 
 6.3 Lock 340 to 420 ns after the supply ramp
-   The LNA's 20 uA gate feed must charge its 4 pF DC block, so the LNA reaches full current about 400 ns after the ramp and the divider locks late. The window before the step then ended under 830 ns after lock. The step was moved to 1.35 us and the power bench averages from 500 ns. A faster LNA start-up (a larger gate feed current) would shorten every whole-circuit run.
+   The LNA's 20 uA gate feed must charge its 4 pF DC block, so the LNA reaches full current about 400 ns after the ramp and the divider locks late. The window before the step then ended under 830 ns after lock. The step was moved to 1.35 us and the power bench averages from 500 ns. After the LNA's rework (2.5) the divider locks 155 to 290 ns after the ramp, the step sits at 1.2 us and the power bench averages from 250 ns.
 
 6.4 Step near zero at the first tap
    With the ring node tapped at the injected stage's output, theta sat near an extremum of the phase detector's cosine, and the settled output moved by 0.01 mV/MHz between -8 and +8 MHz. Runs of all three taps with both RF polarities gave +1.16 mV/MHz at the tap n3 with the RF pair driven directly, so that tap was chosen.
 
 6.5 Tuning range missed at the slow corners
-   At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2327 and 2067 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current comes through a poly resistor from the supply, so it falls with the supply and with the high resistor corner as well. This is open and listed.
+   At ss_hot and ss_cold (1.62 V) twice the free-running frequency reaches only 2327 and 2067 MHz at code 127, so no code centres the ring and every whole-circuit row there fails at the code search. The DAC's supply-tracking current came through a poly resistor from the supply, so it fell with the supply and with the high resistor corner as well. The poly tracking was replaced by PMOS devices with grounded gates, the DAC's headroom at 1.62 V was restored (5.12) and the ring keeps full swing (5.11), so codes 0 and 127 now lie beyond 2.35 and 2.54 GHz at every locked corner.
 
 6.6 Ring frequency spread under mismatch
-   In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz with the DAC as first sized. With the re-centred DAC, two of the ten samples in the sign-off run still find no centring code. The ring's mirrors and starving devices are near minimum size (W 0.42 to 1 um), so their current mismatch is large. This is open and listed.
+   In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz with the DAC as first sized. With the re-centred DAC, two of the ten samples in the sign-off run still find no centring code. The ring's mirrors and starving devices were near minimum size (W 0.42 to 1 um), so their current mismatch was large. They were sized up for mismatch (1.19% sigma at code 64), and then shortened for full swing (5.15), which leaves 3.2%.
 
 6.7 Typical chain run over 10 minutes of CPU
    One typical chain run takes 11 min 5 s of CPU. Most of it is start-up: the front end settles for about 400 ns, so each of the five search transients runs 460 ns, and the main run lasts 2.07 us because the window before the step must end 830 ns after a lock that comes 300 to 420 ns after the ramp. A faster LNA start-up would let the search transients stop near 150 ns and the step move back to about 1 us, which brings the run near 6.5 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups as well.
+
+7. Layout
+=========
+
+7.1 Gencell in the wrong edit cell
+   In batch, magic::gencell reported that the box tool must be present and placed the device in the wrong edit cell when no box had been set. The scripts set a box before each device and move each instance to its place afterwards.
+
+7.2 Guard rings in partial overlap
+   The mixer's MT guard ring shared an edge with the wider ring of the filter strips, and Magic refused the partial overlap between the two cells. MT and MB were moved up 0.83 um to leave a gap.
+
+7.3 Dummy gate pads under minimum area
+   The bottom gate pads of the dummies were left unconnected and failed the metal1 minimum area rule. They are joined to the ring like the top ones.
+
+7.4 Metal3 sheet over the whole mixer
+   A box painted with its corners in the wrong order laid metal3 over the whole cell, so every net extracted as vss. It was found by extracting with one section left out at a time.
+
+7.5 Pole 7% low after extraction
+   Each series segment of the split RL and RF adds about 255 ohm of contact resistance, so RF rose from 945 to 1200 ohm and RL from 7386 to 7641 ohm, with 0.12 pF more wiring on each output. A parallel split would keep the resistance but fails LVS, because segment lengths must match there. The series split is kept, and both pole rows still pass (1.58 MHz at ss_hot with 2 pF).
+
+7.6 MIM above the PCell's size
+   The kit's MIM PCell stops at 30 um, so the 40 x 40 um CT is painted directly by the script.
+
