@@ -99,17 +99,17 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R14
      - high
      - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
-     - Ring nodes carry about 16 fF of device capacitance, and the starving, mirror and DAC reference devices were sized from the kit's mismatch coefficients. The sigma at code 64 is 1.09% over 10 samples at tt. Removing the estimated wire loads still moves code 0 by 27%, against 15%. Open.
+     - Ring nodes carry about 16 fF of device capacitance, and the starving, mirror and DAC reference devices were sized from the kit's mismatch coefficients, which gave a sigma of 1.09% at code 64 over 10 samples at tt. The starving devices and mirrors were then shortened to 0.25 um to keep full swing at ff and 1.98 V, which raised the sigma to 3.2%. Removing the estimated wire loads moved code 0 by 27% against 15% before that change. Both are open.
      - The ring mismatch run (bench/block/ring_mismatch.spice, 10 samples at tt) and row lo_leak_mismatch, whose samples must all find a code.
    * - R15
      - high
      - The tuning span moved with the corner by more than its width, and the DAC's supply tracking through a poly resistor overcorrected at 1.62 V.
-     - The poly tracking is replaced by MOS devices that follow the supply and the process and no resistor. The span at the crossings is covered by the span bench.
+     - The poly tracking is replaced by PMOS devices with grounded gates, the DAC's headroom at 1.62 V is restored, and the ring keeps full swing at every crossing. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz with an LSB of 10 MHz or less at every locked corner. At ff_hot_low code 0 is 2.48 GHz, so no code centres the ring there, and at ff_hot_high the LSB is 10.6 MHz. Open at those two crossings.
      - Span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration. The code search in every whole-circuit bench.
    * - R16
      - medium
      - The lock range spread to about 154 MHz at ff_cold, so the FM-to-AM gain there fell to a third of its typical value.
-     - The -50 dBm lock range is held to 36 to 90 MHz at every corner with the injection current a fixed share of itune.
+     - The injection current is a fixed share of itune (half), and M15 carries twice itune. The whole circuit holds lock at -15 and +15 MHz at tt and ff_cold, but slips at both offsets at ss_hot and ss_cold, so the floor of 36 MHz is missed at the slow corners. Open.
      - The lock-edge sweep (make lock-edges) and rows lock_range and fm_gain.
    * - R17
      - medium

@@ -113,7 +113,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    Strong switches with light gate caps let the ring settle into a fast low-swing mode at ff_cold_high (6.3 GHz at code 0). The switches went back to 2/4 with 1/0.5 gate capacitors on each node.
 
 5.9 Stage-1 injection too weak
-   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 now carries twice itune, the stage's own starving device is small and C1 is 200 fF, which gives 36 MHz on the block bench.
+   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 now carries twice itune, the stage's own starving device is small and C1 is 200 fF, which gives 36 MHz on the block bench at tt but only 18.75 MHz at ss_hot. In the whole circuit the divider holds lock at -15 and +15 MHz at tt and ff_cold but slips at both offsets at ss_hot and ss_cold, so row lock_range is missed there. This is open.
 
 5.10 Supply share below threshold
    With their gates on the IREF diode, the share devices M30 and M31 sat below threshold at every corner but ff_hot_high, so the tuning current was flat and the code-0 spread from ss_cold to ff_cold was 1.50. Their gates moved to vss, with a larger base and feed, which cut the spread to 1.25.
@@ -138,6 +138,9 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 5.17 Span missed at two crossings
    At ff, 1.62 V and 70 C (ff_hot_low and its passives-against twin) code 0 sits at 2.48 GHz, so no code centres the ring there, because the MOS supply share barely acts at low supply. At ff_hot_high the step per code is 10.6 MHz. Both are open and stand as rows of the project's design configuration.
+
+5.18 DAC step over two LSBs under mismatch
+   In one of ten mismatch samples at tt the leakage bench's search ended at code 31, 10.57 MHz below 2.44 GHz, and code 32 was no nearer, so the step at that carry was at least 21 MHz against a mean LSB of 7.48 MHz. The DAC's units are 0.42/1 um, whose current mismatch is about 13% each, so the major carries of a 7-bit range are not monotonic. Units of four times the area would halve it. This is open.
 
 6. Whole circuit
 ================
