@@ -163,8 +163,11 @@ Each failure met in design is kept here with its cause and its fix, by block.
 6.6 Ring frequency spread under mismatch
    In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz with the DAC as first sized. With the re-centred DAC, two of the ten samples in the sign-off run still find no centring code. The ring's mirrors and starving devices were near minimum size (W 0.42 to 1 um), so their current mismatch was large. They were sized up for mismatch (1.19% sigma at code 64), and then shortened for full swing (5.15), which leaves 3.2%.
 
-6.7 Typical chain run over 10 minutes of CPU
-   One typical chain run takes 11 min 5 s of CPU. Most of it is start-up: the front end settles for about 400 ns, so each of the five search transients runs 460 ns, and the main run lasts 2.07 us because the window before the step must end 830 ns after a lock that comes 300 to 420 ns after the ramp. A faster LNA start-up would let the search transients stop near 150 ns and the step move back to about 1 us, which brings the run near 6.5 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups as well.
+6.7 Whole-circuit runs over their CPU budget
+   The first cut's typical chain run took 11 min 5 s of CPU, mostly start-up: each of the five search transients ran 460 ns and the main run 2.07 us. After the LNA's faster start-up the search counts from 250 to 310 ns at an 8 ps step and the step sits at 1.2 us, but the extracted mixer adds 690 fF of wiring over many nodes, so a typical chain run still takes 13.5 min and the whole CI run 44 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups, and a lighter extraction of the mixer's large capacitors would shorten every transient.
+
+6.8 Lock-edge run killed for memory
+   A lock-edge run holds the five search transients and a 3.3 us main run in memory, about 4.6 GB, and one was killed by the machine's memory limit while the CI run shared the machine. Destroying each search plot once its frequency is read would bound it.
 
 7. Layout
 =========
