@@ -119,7 +119,7 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R18
      - medium
      - The whole CI run took 171 to 245 CPU-minutes, mostly because the front end reached full current about 400 ns after the supply ramp and every code search repeated that start-up.
-     - The LNA settles 89 to 131 ns after the ramp and the DAC reference within 45 ns. The search counts from 250 ns, the chain's step moved to 1.15 us and the leakage window ends at 300 ns.
+     - The LNA settles 89 to 131 ns after the ramp and the DAC reference within 45 ns. The search counts from 250 to 310 ns at an 8 ps step, the chain's step moved to 1.2 us and the leakage window ends at 300 ns. The extracted mixer slows every transient, so the CI run still took 44 minutes. Open.
      - The CI run's wall time and each bench's CPU, in the README.
    * - R19
      - low
@@ -159,7 +159,7 @@ The changed plan was reviewed once more by hand calculation against the budgets.
    * - R23
      - medium
      - The first cut used 171 to 245 CPU-minutes before the new benches, the extracted core and the faults.
-     - Shorter search and main windows (R18).
+     - Shorter search and main windows (R18). The whole CI run took 273 CPU-minutes, over the 190 budgeted. Open.
      - The CI wall time and each bench's CPU, in the README.
    * - R24
      - low
