@@ -42,7 +42,7 @@ test: netlists layout
 	exit $$status
 
 # Each block's shortest bench at the sixteen crossings, outside CI
-crossings: netlists
+crossings: netlists layout
 	signoff sim bench/block/lna_cross.toml s11 noise -j 8 --out build/crossings/front | tee build/crossings_front.txt
 	signoff sim bench/block/shm_cross.toml pole -j 8 --out build/crossings/shm | tee build/crossings_shm.txt
 	signoff sim bench/block/ring_cross.toml span -j 8 --out build/crossings/ring | tee build/crossings_ring.txt
