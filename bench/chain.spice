@@ -21,7 +21,6 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(outp) v(outn) v(port) v(xchip.xblocks.rf)
 
 .include bench/code_search.ngs
 
@@ -32,6 +31,7 @@ alterparam code = $code
 alterparam f_tone = $f2_code
 alterparam step_hz = 1e6
 reset
+save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(outp) v(outn) v(port) v(xchip.xblocks.rf)
 tran 1p 1.92u 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 let vout = v(outp) - v(outn)

@@ -21,13 +21,13 @@
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(port)
 
 .include bench/code_search.ngs
 
 * Free-running at the chosen code, source silent
 alterparam code = $code
 reset
+save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(port)
 tran 1p 300n 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 let port = v(port)

@@ -25,18 +25,18 @@ voffset offset_mhz 0 {offset_mhz}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(outp) v(outn) v(port) v(xchip.xblocks.rf) v(offset_mhz)
 
 .include bench/code_search.ngs
 
 * Main run: -50 dBm available at the code's centre plus the offset
 let ampl = 2*sqrt(2*50*1e-3*10^(-50/10))
-let f_tone = $f2_code + v(offset_mhz)[0]*1e6
+let f_tone = $f2_code + @voffset[dc]*1e6
 alterparam ampl = $&ampl
 alterparam code = $code
 set f_tone = $&f_tone
 alterparam f_tone = $f_tone
 reset
+save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(outp) v(outn) v(port) v(xchip.xblocks.rf)
 tran 1p 1.5u 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 let vout = v(outp) - v(outn)

@@ -25,14 +25,13 @@ vdirection direction 0 {direction}
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon) v(direction)
 
 .include bench/code_search.ngs
 
 * Main run: lock 10 MHz off the centre, then sweep outwards at 20 MHz/us. The
 * divider slips about 2 MHz past its edge at this rate.
 let ampl = 2*sqrt(2*50*1e-3*10^(-50/10))
-let sign = v(direction)[0]
+let sign = @vdirection[dc]
 let f_tone = $f2_code + sign*10e6
 let step_hz = sign*50e6
 alterparam ampl = $&ampl
@@ -42,6 +41,7 @@ alterparam f_tone = $f_tone
 set step_hz = $&step_hz
 alterparam step_hz = $step_hz
 reset
+save v(xchip.xblocks.xcore.lop) v(xchip.xblocks.xcore.lon)
 tran 1p 3.3u 0 4p
 let lo = v(xchip.xblocks.xcore.lop) - v(xchip.xblocks.xcore.lon)
 wrdata wave.txt lo
