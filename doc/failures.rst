@@ -164,10 +164,10 @@ Each failure met in design is kept here with its cause and its fix, by block.
    In 10 fixed-seed mismatch samples at tt, twice the frequency at code 0 ranged from 1.80 to 2.69 GHz, and five samples could not reach 2.44 GHz with the DAC as first sized. With the re-centred DAC, two of the ten samples in the sign-off run still find no centring code. The ring's mirrors and starving devices were near minimum size (W 0.42 to 1 um), so their current mismatch was large. They were sized up for mismatch (1.19% sigma at code 64), and then shortened for full swing (5.15), which leaves 3.2%.
 
 6.7 Whole-circuit runs over their CPU budget
-   The first cut's typical chain run took 11 min 5 s of CPU, mostly start-up: each of the five search transients ran 460 ns and the main run 2.07 us. After the LNA's faster start-up the search counts from 250 to 310 ns at an 8 ps step and the step sits at 1.2 us, but the extracted mixer adds 690 fF of wiring over many nodes, so a typical chain run still takes 13.5 min and the whole CI run 44 minutes. Stepping the code inside one transient (stop, alter and resume) would remove four of the five start-ups, and a lighter extraction of the mixer's large capacitors would shorten every transient.
+   The first cut's typical chain run took 11 min 5 s of CPU, mostly start-up: each of the five to seven search transients ran from the supply ramp, first to 460 ns and later to 310 ns. The search now runs one transient, which is paused at each code, has its code pins moved by alter and is resumed after 50 ns of settling (a jump from code 0 to 127 settles within 0.3 MHz in 40 ns at tt). It finds the same codes at the four locked corners within 0.07 MHz, and cuts the CPU at tt by 27% (chain), 31% (lock) and 51% (leak).
 
 6.8 Lock-edge run killed for memory
-   A lock-edge run holds the five search transients and a 3.3 us main run in memory, about 4.6 GB, and one was killed by the machine's memory limit while the CI run shared the machine. Destroying each search plot once its frequency is read would bound it.
+   A lock-edge run took about 4.6 GB and was killed by the machine's memory limit. The reset command of ngspice clears the save list, and every whole-circuit deck gave its save before its resets, so each transient kept every node (3.5 GB for one chain run). Each deck now saves after its own reset and destroys the search plots once they are read, which leaves 0.15 to 0.33 GB a run.
 
 7. Layout
 =========
