@@ -102,7 +102,7 @@ C {devices/lab_pin.sym} 1480 230 0 1 {name=l34 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l35 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 1480 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
 T {W 16u L 1u: copies the feed into dref} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.42 L=1 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.84 L=2 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -110,7 +110,7 @@ C {devices/lab_pin.sym} 1900 170 0 1 {name=l37 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {96 units: about 130 nA a unit} 1940 240 0 0 0.2 0.2 {}
+T {96 units of 0.84u/2u: about 130 nA a unit} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
 T {L 3.9u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -183,7 +183,8 @@ C {devices/lab_pin.sym} 1060 570 0 1 {name=l69 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l71 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit 0.42u/1u, about 130 nA, 1 unit} 1100 640 0 0 0.2 0.2 {}
+T {unit 0.84u/2u, about 130 nA, 1 unit. Four times the area of
+0.42u/1u halves the unit mismatch and keeps the major carries monotonic} 1100 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -193,7 +194,7 @@ C {devices/lab_pin.sym} 1480 630 0 1 {name=l74 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 1440 600 0 0 {name=l75 sig_type=std_logic lab=code[0]}
 C {devices/lab_pin.sym} 1480 600 0 1 {name=l76 sig_type=std_logic lab=vss}
 T {switch of bit 0} 1520 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 600 0 0 {name=M18 W=0.42 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 600 0 0 {name=M18 W=0.84 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -211,7 +212,7 @@ C {devices/lab_pin.sym} 220 830 0 1 {name=l82 sig_type=std_logic lab=bit1}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l83 sig_type=std_logic lab=code[1]}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l84 sig_type=std_logic lab=vss}
 T {switch of bit 1} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=M20 W=0.42 L=1 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=M20 W=0.84 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -229,7 +230,7 @@ C {devices/lab_pin.sym} 1060 830 0 1 {name=l90 sig_type=std_logic lab=bit2}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l91 sig_type=std_logic lab=code[2]}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l92 sig_type=std_logic lab=vss}
 T {switch of bit 2} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M22 W=0.42 L=1 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M22 W=0.84 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -247,7 +248,7 @@ C {devices/lab_pin.sym} 1900 830 0 1 {name=l98 sig_type=std_logic lab=bit3}
 C {devices/lab_pin.sym} 1860 800 0 0 {name=l99 sig_type=std_logic lab=code[3]}
 C {devices/lab_pin.sym} 1900 800 0 1 {name=l100 sig_type=std_logic lab=vss}
 T {switch of bit 3} 1940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M24 W=0.42 L=1 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M24 W=0.84 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -265,7 +266,7 @@ C {devices/lab_pin.sym} 640 1030 0 1 {name=l106 sig_type=std_logic lab=bit4}
 C {devices/lab_pin.sym} 600 1000 0 0 {name=l107 sig_type=std_logic lab=code[4]}
 C {devices/lab_pin.sym} 640 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
 T {switch of bit 4} 680 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M26 W=0.42 L=1 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M26 W=0.84 L=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -283,7 +284,7 @@ C {devices/lab_pin.sym} 1480 1030 0 1 {name=l114 sig_type=std_logic lab=bit5}
 C {devices/lab_pin.sym} 1440 1000 0 0 {name=l115 sig_type=std_logic lab=code[5]}
 C {devices/lab_pin.sym} 1480 1000 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {switch of bit 5} 1520 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=M28 W=0.42 L=1 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=M28 W=0.84 L=2 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=ring}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M4 W=2 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M4 W=0.42 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -79,7 +79,8 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 2u L 0.25u nf 4: 1 x itune, M15 adds 2 x itune} 680 240 0 0 0.2 0.2 {}
+T {W 0.42u L 0.25u: about 0.2 x itune beside the 2 x itune of M15.
+A weak stage 1 fall gives the injection a larger share of the period} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M18 W=16 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -107,7 +108,7 @@ C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=8 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 200 400 0 0 {name=M5 W=9 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -115,7 +116,7 @@ C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=ns2}
 C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vss}
-T {W 8u L 0.25u nf 4: 4 x itune} 260 440 0 0 0.2 0.2 {}
+T {W 9u L 0.25u nf 4: 4.5 x itune, makes up for the weak stage 1} 260 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M19 W=22 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -143,7 +144,7 @@ C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {W 2u: gate load of the previous node} 1520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M6 W=9 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M6 W=10 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -151,7 +152,7 @@ C {devices/lab_pin.sym} 1900 370 0 1 {name=l57 sig_type=std_logic lab=ns3}
 C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=itune}
 C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {W 9u L 0.25u nf 4: 4.5 x itune, n3 also carries the LO balun} 1940 440 0 0 0.2 0.2 {}
+T {W 10u L 0.25u nf 4: 5 x itune, n3 also carries the LO balun} 1940 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 600 0 0 {name=M20 W=1 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -206,7 +207,7 @@ C {devices/lab_pin.sym} 220 830 0 1 {name=l82 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 180 800 0 0 {name=l83 sig_type=std_logic lab=ring}
 C {devices/lab_pin.sym} 220 800 0 1 {name=l84 sig_type=std_logic lab=vdd}
 T {W 1u L 0.5u: gate capacitance, node near 16 fF} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=M15 W=16 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=M15 W=16 L=0.25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -214,8 +215,8 @@ C {devices/lab_pin.sym} 640 770 0 1 {name=l85 sig_type=std_logic lab=ns1}
 C {devices/lab_pin.sym} 640 830 0 1 {name=l86 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 800 0 0 {name=l87 sig_type=std_logic lab=ginj}
 C {devices/lab_pin.sym} 640 800 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {W 16u L 0.5u: 4 x iinj, the larger share of the stage 1 fall} 680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 16u L 0.25u nf 2: 4 x iinj, nearly all of the stage 1 fall} 680 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M16 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -223,7 +224,7 @@ C {devices/lab_pin.sym} 1060 770 0 1 {name=l89 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1060 830 0 1 {name=l90 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l91 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {W 4u L 0.5u: iinj diode, same L as M15} 1100 840 0 0 0.2 0.2 {}
+T {W 4u L 0.25u: iinj diode, same L as M15} 1100 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 800 0 0 {name=R1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1460 770 0 1 {name=l93 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1460 830 0 1 {name=l94 sig_type=std_logic lab=ginj}
@@ -232,7 +233,7 @@ T {L 19u: 20 kohm, keeps the tone off M16} 1500 840 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 800 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 770 0 1 {name=l96 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1880 830 0 1 {name=l97 sig_type=std_logic lab=ginj}
-T {10u x 10u: 200 fF, 3 x the M15 gate} 1920 840 0 0 0.2 0.2 {}
+T {10u x 10u: 200 fF, 8 x the M15 gate} 1920 840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 1000 0 0 {name=Cwn1
 m=1
 value=3f
