@@ -104,9 +104,19 @@ let step_16_lsb = (f2_code16_mhz - f2_code15_mhz) / lsb_mhz
 let step_32_lsb = (f2_code32_mhz - f2_code31_mhz) / lsb_mhz
 let step_64_lsb = (f2_code64_mhz - f2_code63_mhz) / lsb_mhz
 let step_96_lsb = (f2_code96_mhz - f2_code95_mhz) / lsb_mhz
-compose steps values $&step_16_lsb $&step_32_lsb $&step_64_lsb $&step_96_lsb
-let carry_max_lsb = vecmax(steps)
-let carry_min_lsb = vecmin(steps)
+
+* compose would read a negative step as a subtraction, so the extremes are kept
+* by comparison
+let carry_max_lsb = step_16_lsb
+let carry_min_lsb = step_16_lsb
+foreach step step_32_lsb step_64_lsb step_96_lsb
+  if $step > carry_max_lsb
+    let carry_max_lsb = $step
+  end
+  if $step < carry_min_lsb
+    let carry_min_lsb = $step
+  end
+end
 print f2_code15_mhz f2_code16_mhz f2_code31_mhz f2_code32_mhz
 print f2_code63_mhz f2_code64_mhz f2_code95_mhz f2_code96_mhz
 print lsb_mhz step_16_lsb step_32_lsb step_64_lsb step_96_lsb carry_max_lsb carry_min_lsb
