@@ -20,7 +20,7 @@ T {M30 and M31 take a share off the base and the unit feed that grows with vdd
 and at the fast corner, because the ring runs faster there. Their gates sit at vss,
 so the share is a PMOS current that follows no resistor. Gates on the IREF diode
 left them below threshold at every corner but ff_hot_high.
-itune settles about 40 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
+itune settles about 80 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -51,7 +51,7 @@ xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 .control
 save v(ring) v(vdd_ring)
 
-* itune settles about 40 ns after the supply ramp, so every window opens at 120 ns
+* itune settles about 80 ns after the supply ramp, so every window opens at 120 ns
 let t_open   = 120e-9
 let t_window = 95e-9
 let span     = 80
