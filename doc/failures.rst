@@ -113,7 +113,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    Strong switches with light gate caps let the ring settle into a fast low-swing mode at ff_cold_high (6.3 GHz at code 0). The switches went back to 2/4 with 1/0.5 gate capacitors on each node.
 
 5.9 Stage-1 injection too weak
-   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 now carries twice itune, the stage's own starving device is small and C1 is 200 fF, which gives 36 MHz on the block bench at tt but only 18.75 MHz at ss_hot. In the whole circuit the divider holds lock at -15 and +15 MHz at tt and ff_cold but slips at both offsets at ss_hot and ss_cold, so row lock_range is missed there. This is open.
+   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 was raised to twice itune with C1 at 200 fF, which gave 36 MHz on the block bench at tt but only 18.75 MHz at ss_hot, and in the whole circuit the divider slipped at -15 and +15 MHz at ss_hot and ss_cold. Stage 1's fall was shared with its own starving device, so M15's modulation moved the period too little. M15 and its diode M16 are now at L 0.25, stage 1 falls on M15 alone (its own starving device M4 is 0.42/0.25, about a fifth of itune), and stages 2 and 3 were raised to 9 and 10 um to hold the span. The whole circuit now holds both offsets at every locked corner.
 
 5.10 Supply share below threshold
    With their gates on the IREF diode, the share devices M30 and M31 sat below threshold at every corner but ff_hot_high, so the tuning current was flat and the code-0 spread from ss_cold to ff_cold was 1.50. Their gates moved to vss, with a larger base and feed, which cut the spread to 1.25.
@@ -140,7 +140,19 @@ Each failure met in design is kept here with its cause and its fix, by block.
    At ff, 1.62 V and 70 C (ff_hot_low and its passives-against twin) code 0 sits at 2.48 GHz, so no code centres the ring there, because the MOS supply share barely acts at low supply. At ff_hot_high the step per code is 10.6 MHz. Both are open and stand as rows of the project's design configuration.
 
 5.18 DAC step over two LSBs under mismatch
-   In one of ten mismatch samples at tt the leakage bench's search ended at code 31, 10.57 MHz below 2.44 GHz, and code 32 was no nearer, so the step at that carry was at least 21 MHz against a mean LSB of 7.48 MHz. The DAC's units are 0.42/1 um, whose current mismatch is about 13% each, so the major carries of a 7-bit range are not monotonic. Units of four times the area would halve it. This is open.
+   In one of ten mismatch samples at tt the leakage bench's search ended at code 31, 10.57 MHz below 2.44 GHz, and code 32 was no nearer, so the step at that carry was at least 21 MHz against a mean LSB of 7.48 MHz. The DAC's units were 0.42/1 um, whose current mismatch is about 13% each. They are now 0.84/2 with their diode, which keeps every carry step under 2 LSB in all ten samples (worst 1.96). One sample still steps back by 0.65 LSB at the 31 and 95 carries, which leaves a code within one LSB of 2.44 GHz. Units of 1.68/4 would put about 13 pF on the reference and slow its settling past the search windows.
+
+5.19 Larger injection device narrowed the lock
+   M15 at 48/0.5 with C1 of 17 by 17 um cut the block-bench range at ss_hot from 16 to 8 MHz, and C1 alone at that size did the same. The extra drain capacitance on stage 1's tail absorbs the charge of the fall, so M15's current moved the period less. M15 was shortened to L 0.25 instead and made nearly the whole fall of stage 1 (5.9).
+
+5.20 Stronger later stages spread the span at ff
+   Stages 2 and 3 at 11 and 12 um held the lock at -22 and +22 MHz at ss_hot, but put code 0 at 2575 MHz at ff_cold with an LSB of 10.6 MHz, and 9.5 and 10.5 um still missed by 1 MHz. The stages are at 9 and 10 um, where the span holds at the locked corners.
+
+5.21 Stage 1 short of full swing at fast, high-supply crossings
+   With stage 1 falling on M15 alone, n1's low level at code 0 sits at 0.246 V at ff_hot_high and 0.201 V at ff_cold_high, against 0.2 V, while the other corners and codes swing to within 0.2 V of each rail. This is open and does not stop the ring or the search.
+
+5.22 Carry extremes misread in the control block
+   The compose command of ngspice read a list holding a negative step as a subtraction, so the carry bench printed wrong extremes for a sample that steps back. The extremes are now kept by comparison.
 
 6. Whole circuit
 ================
