@@ -5,7 +5,7 @@
 SHELL   := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 CELLS   := lna balun shm ring_div div_balun bias_dac
-DRAWN   := div_balun shm
+DRAWN   := div_balun shm ring_div
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 NETLIST := $(CELLS:%=build/%.spice)
 PYTHON  ?= python3

@@ -234,59 +234,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 800 0 0 {name=C1 model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 1880 770 0 1 {name=l96 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1880 830 0 1 {name=l97 sig_type=std_logic lab=ginj}
 T {10u x 10u: 200 fF, 8 x the M15 gate} 1920 840 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1000 0 0 {name=Cwn1
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 970 0 1 {name=l98 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 200 1030 0 1 {name=l99 sig_type=std_logic lab=vss}
-T {estimated wire load, 15 um on n1} 240 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 1000 0 0 {name=Cwn2
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 970 0 1 {name=l100 sig_type=std_logic lab=n2}
-C {devices/lab_pin.sym} 620 1030 0 1 {name=l101 sig_type=std_logic lab=vss}
-T {estimated wire load, 15 um on n2} 660 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1000 0 0 {name=Cwring
-m=1
-value=3f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 970 0 1 {name=l102 sig_type=std_logic lab=ring}
-C {devices/lab_pin.sym} 1040 1030 0 1 {name=l103 sig_type=std_logic lab=vss}
-T {estimated wire load, 15 um on ring} 1080 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 1000 0 0 {name=Cwitune
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 970 0 1 {name=l104 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 1460 1030 0 1 {name=l105 sig_type=std_logic lab=vss}
-T {estimated wire load, 40 um on itune} 1500 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 1000 0 0 {name=Cwvpbias
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 970 0 1 {name=l106 sig_type=std_logic lab=vpbias}
-C {devices/lab_pin.sym} 1880 1030 0 1 {name=l107 sig_type=std_logic lab=vss}
-T {estimated wire load, 40 um on vpbias} 1920 1040 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1200 0 0 {name=Cwiinj
-m=1
-value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1170 0 1 {name=l108 sig_type=std_logic lab=iinj}
-C {devices/lab_pin.sym} 200 1230 0 1 {name=l109 sig_type=std_logic lab=vss}
-T {estimated wire load, 20 um on iinj} 240 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 1200 0 0 {name=Cwginj
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l110 sig_type=std_logic lab=ginj}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {estimated wire load, 10 um on ginj} 660 1240 0 0 0.2 0.2 {}
