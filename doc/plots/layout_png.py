@@ -7,7 +7,7 @@ import sys
 
 import klayout.lay as lay
 
-cells = sys.argv[1:] or ["div_balun", "shm"]
+cells = sys.argv[1:] or ["div_balun", "shm", "ring_div"]
 layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
 for cell in cells:
