@@ -10,27 +10,7 @@ load div_balun -force
 units microns
 snap internal
 
-# Generate a kit device, then move its origin to (x, y)
-proc place {instance x y device args} {
-    box values 0 0 0 0
-    magic::gencell sky130::$device $instance {*}$args
-    lassign [cellname list property [instance list celldef $instance] FIXED_BBOX] fx fy
-    select cell $instance
-    lassign [box values] bx by
-    move to [format %.3f [expr {$bx + $x + $fx}]] [format %.3f [expr {$by + $y + $fy}]]
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc pin {name index layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make $index
-}
+source layout/procs.tcl
 
 # ----------------------------------------------------------------------------
 # Devices
