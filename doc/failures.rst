@@ -202,3 +202,9 @@ Each failure met in design is kept here with its cause and its fix, by block.
 7.6 MIM above the PCell's size
    The kit's MIM PCell stops at 30 um, so the 40 x 40 um CT is painted directly by the script.
 
+
+7.7 Injection via stack against the source strip
+   The via stack that joins C1's bottom plate to M15's gates sat 0.085 um from M15's source strip, and then 0.12 um from the gate riser, against the metal1 spacing rule. The stack was moved clear of both with metal1 filled between.
+
+7.8 Ring slowed by its drawn wiring
+   The drawn ring carries 5.8 to 6.1 fF of wiring on each ring node against the 3 fF that the schematic estimated, and about 13% of the slowdown is coupling between the nodes inside the stage columns. Twice the free-running frequency at code 64 fell by 4.6 to 12.4% against the schematic with its estimates, and by 23 to 26% against the bare devices, so at ss_cold code 127 reached only 2.230 GHz and no code centred the ring. Widening the track gap from 0.2 to 0.52 um and moving each drain riser away from its gate riser recovered 4% at tt. The tuning DAC was re-centred on the extracted ring (5.23).
