@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
 T {4 units, 1:2 with M3: 10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=5.6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=9.24 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -138,7 +138,7 @@ C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
 C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
 T {W 32u L 1u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=10 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=12.9 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -156,7 +156,7 @@ C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {matches the bit switches} 1940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=0.42 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=1.13 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
 T {W 0.42u L 2u: gate at vss, about 3 uA at 1.62 V ss
 and 9 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=0.42 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.89 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
