@@ -20,7 +20,10 @@ T {M30 and M31 take a share off the base and the unit feed that grows with vdd
 and at the fast corner, because the ring runs faster there. Their gates sit at vss,
 so the share is a PMOS current that follows no resistor. Gates on the IREF diode
 left them below threshold at every corner but ff_hot_high.
-itune settles about 80 ns after the supply ramp.} -300 -180 0 0 0.2 0.2 {}
+Code 0 at ff_cold gives 24 uA, about the least at which the ring stays starved at
+1.98 V, so the base must not shrink there. Below it the ring holds near 2.3 GHz at
+ff_cold and stops at ff_hot_high.
+itune settles about 70 ns after the supply ramp at tt and 80 ns at ff_cold.} -300 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +86,7 @@ C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 5.6u: 19 uA feed, an LSB of 10 MHz or less at ff_cold} 680 240 0 0 0.2 0.2 {}
+T {W 9.24u: 31 uA feed, full scale 31 uA at ss_cold and 22 uA at ff_cold} 680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -110,7 +113,7 @@ C {devices/lab_pin.sym} 1900 170 0 1 {name=l37 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {96 units of 0.84u/2u: about 130 nA a unit} 1940 240 0 0 0.2 0.2 {}
+T {96 units of 0.84u/2u: about 220 nA a unit at tt} 1940 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -146,7 +149,7 @@ C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 10u L 4u: 33 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
+T {W 12.9u L 4u: 43 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -164,8 +167,8 @@ C {devices/lab_pin.sym} 220 570 0 1 {name=l61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 630 0 1 {name=l62 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 0.42u L 2u: gate at vss, about 3 uA at 1.62 V ss
-and 9 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
+T {W 1.13u L 2u: gate at vss, about 5 uA at 1.62 V ss
+and 16 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.89 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -174,7 +177,7 @@ C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
 C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {L 3.9u: the same fraction off the unit feed} 680 640 0 0 0.2 0.2 {}
+T {W 1.89u L 3.9u: the unit feed's share, so the LSB at ff_cold stays under 10 MHz} 680 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -183,7 +186,7 @@ C {devices/lab_pin.sym} 1060 570 0 1 {name=l69 sig_type=std_logic lab=bit0}
 C {devices/lab_pin.sym} 1060 630 0 1 {name=l70 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l71 sig_type=std_logic lab=dref}
 C {devices/lab_pin.sym} 1060 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit 0.84u/2u, about 130 nA, 1 unit. Four times the area of
+T {unit 0.84u/2u, about 220 nA, 1 unit. Four times the area of
 0.42u/1u halves the unit mismatch and keeps the major carries monotonic} 1100 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
