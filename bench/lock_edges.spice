@@ -16,9 +16,11 @@
 .param ramp_s    = 2.5u
 .param t_rise    = 10n
 .param direction = 1
+.param start_mhz = 10
 
-* Sweep direction carried to the control block as a node voltage
+* Sweep direction and start carried to the control block as node voltages
 vdirection direction 0 {direction}
+vstart     start_mhz 0 {start_mhz}
 
 .include bench/front_end.spice
 
@@ -28,11 +30,11 @@ set wr_vecnames
 
 .include bench/code_search.ngs
 
-* Main run: lock 10 MHz off the centre, then sweep outwards at 20 MHz/us. The
-* divider slips about 2 MHz past its edge at this rate.
+* Main run: lock start_mhz off the centre, then sweep 50 MHz outwards at
+* 20 MHz/us. The divider slips about 2 MHz past its edge at this rate.
 let ampl = 2*sqrt(2*50*1e-3*10^(-50/10))
 let sign = @vdirection[dc]
-let f_tone = $f2_code + sign*10e6
+let f_tone = $f2_code + sign*@vstart[dc]*1e6
 let step_hz = sign*50e6
 alterparam ampl = $&ampl
 alterparam code = $code

@@ -154,6 +154,12 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.22 Carry extremes misread in the control block
    The compose command of ngspice read a list holding a negative step as a subtraction, so the carry bench printed wrong extremes for a sample that steps back. The extremes are now kept by comparison.
 
+5.23 Span short with the extracted ring
+   The drawn ring's wiring (7.8) slowed it by 10 to 14%, so code 127 reached only 2.230 GHz at ss_cold and 2.421 GHz at ss_hot_low, and no code centred the ring at ss_cold. The DAC's base and unit feeds and both MOS supply shares were raised (M14 12.9, M7 9.24, M30 1.13 and M31 1.89 um), which gives itune of 36 to 67 uA at ss_cold and 24 to 46 uA at ff_cold, and the span holds at every locked corner (code 127 at 2.554 GHz at ss_cold). A unit share large enough to separate the corners further (M31 at 5.67/3.9) slowed the DAC reference to 147 ns at ff_cold, past the span window, so it was dropped.
+
+5.24 Ring not starved at ff and 1.98 V
+   With code 0 cut to 18 uA at ff_cold the ring ran no slower (2.27 to 2.38 GHz) and at ff_hot_high it stopped, because below about 24 uA the inverters rather than the starving devices set the edges there. Code 0 at ff_cold is held at 24.3 uA, so code 0 at ff_hot_low (2.461 GHz) and ff_hot_high_x (2.385 GHz) stays above 2.35 GHz. This is open.
+
 6. Whole circuit
 ================
 
