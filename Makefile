@@ -47,10 +47,13 @@ crossings: netlists layout
 	signoff sim bench/block/shm_cross.toml pole -j 8 --out build/crossings/shm | tee build/crossings_shm.txt
 	signoff sim bench/block/ring_cross.toml span -j 8 --out build/crossings/ring | tee build/crossings_ring.txt
 
-# Both edges of the -50 dBm lock range at each locked corner, outside CI
+# Both edges of the -50 dBm lock range at each locked corner, outside CI. ff_cold
+# holds lock past a sweep that starts 10 MHz out, so it starts 50 MHz out.
 lock-edges: netlists layout
-	signoff sim bench/block/chain.toml lock_edges --corner tt,ss_hot,ss_cold,ff_cold --at direction=-1,1 \
-	  -j 8 --out build/lock_edges | tee build/lock_edges.txt
+	signoff sim bench/block/chain.toml lock_edges --corner tt,ss_hot,ss_cold --at direction=-1,1 \
+	  -j 6 --out build/lock_edges | tee build/lock_edges.txt
+	signoff sim bench/block/chain.toml lock_edges --corner ff_cold --at direction=-1,1 --at start_mhz=50 \
+	  -j 2 --out build/lock_edges_ff | tee -a build/lock_edges.txt
 
 clean:
 	rm -rf build

@@ -74,8 +74,8 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R12
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
-     - The case held in a changed form. The DAC now carries a supply-tracking current from a poly resistor, which overcorrects: at ss_hot and ss_cold (1.62 V) code 127 reaches only 2327 and 2067 MHz in the sign-off run, while at ff 1.62 V and ss 1.98 V the range covers 2.44 GHz (at ff_cold_low code 127 reaches 2488 MHz, 12 MHz short of the 2.50 GHz budget edge). The span must be sized from ring runs at all eight corners, with the tracking current taken from a source that does not follow the resistor corner. Open.
-     - The ring free-running bench of the block design runs (bench/block/ring.toml), at the four locked corners and the four crossings. The code search fails at both ss corners in every whole-circuit bench, which the open list names. Rows for the frequencies of codes 0 and 127 at the crossings follow with the fix.
+     - The poly tracking was replaced by MOS supply shares, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every locked corner, and code 127 at the slowest crossing (ss_cold_low_x) reaches 2.558 GHz. At ff and 70 C code 0 is still above 2.35 GHz (2.461 GHz at 1.62 V, 2.385 GHz at 1.98 V with passives against), because the ring is not starved below about 24 uA at ff and 1.98 V. Open at those crossings.
+     - The span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration, with code 0 held at ff_hot_low and ff_hot_high_x and code 127 at ss_cold_low_x and ss_hot_low_x. The code search in every whole-circuit bench.
 
 2. Findings on the first cut
 ============================
@@ -99,18 +99,18 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R14
      - high
      - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
-     - Ring nodes carry about 16 fF of device capacitance, and the starving, mirror and DAC reference devices were sized from the kit's mismatch coefficients, which gave a sigma of 1.09% at code 64 over 10 samples at tt. The starving devices and mirrors were then shortened to 0.25 um to keep full swing at ff and 1.98 V, which raised the sigma to 3.2%. Removing the estimated wire loads moved code 0 by 27% against 15% before that change. Both are open.
-     - The ring mismatch run (bench/block/ring_mismatch.spice, 10 samples at tt) and row lo_leak_mismatch, whose samples must all find a code.
+     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 2.5% over 10 samples at tt with the extracted ring (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
+     - The ring mismatch run (bench/block/ring_mismatch.spice), the carry run (bench/block/ring_carry.spice), both at 10 samples at tt, and row lo_leak_mismatch, whose ten samples all find a code.
    * - R15
      - high
      - The tuning span moved with the corner by more than its width, and the DAC's supply tracking through a poly resistor overcorrected at 1.62 V.
-     - The poly tracking is replaced by PMOS devices with grounded gates, the DAC's headroom at 1.62 V is restored, and the ring keeps full swing at every crossing. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz with an LSB of 10 MHz or less at every locked corner. At ff_hot_low code 0 is 2.48 GHz, so no code centres the ring there, and at ff_hot_high the LSB is 10.6 MHz. Open at those two crossings.
+     - The poly tracking is replaced by MOS supply shares, the DAC's headroom at 1.62 V is restored, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz with an LSB of 8.6 MHz or less at every locked corner, and the LSB is 9.0 MHz or less at every crossing. Code 0 misses at ff_hot_low (2.461 GHz) and ff_hot_high_x (2.385 GHz). Open there.
      - Span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration. The code search in every whole-circuit bench.
    * - R16
      - medium
      - The lock range spread to about 154 MHz at ff_cold, so the FM-to-AM gain there fell to a third of its typical value.
-     - The injection current is a fixed share of itune (half), and M15 carries twice itune. The whole circuit holds lock at -15 and +15 MHz at tt and ff_cold, but slips at both offsets at ss_hot and ss_cold, so the floor of 36 MHz is missed at the slow corners. Open.
-     - The lock-edge sweep (make lock-edges) and rows lock_range and fm_gain.
+     - The injection current is a fixed share of itune (half), and stage 1 falls on M15 alone at twice itune. The whole circuit holds lock at -15 and +15 MHz at every locked corner with the extracted core. The swept edges give 64.2 MHz at tt, 40.5 at ss_hot and 53.8 at ss_cold, and 136.0 MHz at ff_cold, so the 90 MHz ceiling is missed there. Open.
+     - Row lock_range, the lock-edge sweep (make lock-edges) and row fm_gain.
    * - R17
      - medium
      - The 2 MHz pole came from the 2 pF pin load, so a light load would move it about seven times.
@@ -119,8 +119,8 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R18
      - medium
      - The whole CI run took 171 to 245 CPU-minutes, mostly because the front end reached full current about 400 ns after the supply ramp and every code search repeated that start-up.
-     - The LNA settles 89 to 131 ns after the ramp and the DAC reference within 45 ns. The search counts from 250 to 310 ns at an 8 ps step, the chain's step moved to 1.2 us and the leakage window ends at 300 ns. The extracted mixer slows every transient, so the CI run still took 44 minutes. Open.
-     - The CI run's wall time and each bench's CPU, in the README.
+     - The LNA settles 89 to 131 ns after the ramp and the DAC reference within 70 to 80 ns. The code search now runs one transient that is paused at each code, has its code pins moved and is resumed, and every deck saves its vectors after its own reset, which cut the CPU at tt by 27 to 51% and the memory of a run to 0.15 to 0.33 GB. The CI run with the whole core extracted took 25 min 26 s of wall time on 8 cores.
+     - The CI run's wall time and the time of each bench, in the README.
    * - R19
      - low
      - Two open items were notes about tools rather than unmet figures.
@@ -159,7 +159,7 @@ The changed plan was reviewed once more by hand calculation against the budgets.
    * - R23
      - medium
      - The first cut used 171 to 245 CPU-minutes before the new benches, the extracted core and the faults.
-     - Shorter search and main windows (R18). The whole CI run took 273 CPU-minutes, over the 190 budgeted. Open.
+     - Shorter search and main windows, and a search stepped inside one transient (R18). The whole CI run took about 190 CPU-minutes with the extracted core, as budgeted, and 25 min 26 s of wall time.
      - The CI wall time and each bench's CPU, in the README.
    * - R24
      - low

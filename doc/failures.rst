@@ -113,7 +113,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    Strong switches with light gate caps let the ring settle into a fast low-swing mode at ff_cold_high (6.3 GHz at code 0). The switches went back to 2/4 with 1/0.5 gate capacitors on each node.
 
 5.9 Stage-1 injection too weak
-   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 was raised to twice itune with C1 at 200 fF, which gave 36 MHz on the block bench at tt but only 18.75 MHz at ss_hot, and in the whole circuit the divider slipped at -15 and +15 MHz at ss_hot and ss_cold. Stage 1's fall was shared with its own starving device, so M15's modulation moved the period too little. M15 and its diode M16 are now at L 0.25, stage 1 falls on M15 alone (its own starving device M4 is 0.42/0.25, about a fifth of itune), and stages 2 and 3 were raised to 9 and 10 um to hold the span. The whole circuit now holds both offsets at every locked corner.
+   With node capacitance six times larger, M15 at itune/2 gave a lock range of 16 MHz at tt. M15 was raised to twice itune with C1 at 200 fF, which gave 36 MHz on the block bench at tt but only 18.75 MHz at ss_hot, and in the whole circuit the divider slipped at -15 and +15 MHz at ss_hot and ss_cold. Stage 1's fall was shared with its own starving device, so M15's modulation moved the period too little. M15 and its diode M16 are now at L 0.25, stage 1 falls on M15 alone (its own starving device M4 is 0.42/0.25, about a fifth of itune), and stages 2 and 3 were raised to 9 and 10 um to hold the span. The whole circuit now holds both offsets at every locked corner. The wider range lowered the FM-to-AM gain from 1.25 to 1.75 mV/MHz to 0.51 to 0.87 mV/MHz, because the gain falls as the range grows.
 
 5.10 Supply share below threshold
    With their gates on the IREF diode, the share devices M30 and M31 sat below threshold at every corner but ff_hot_high, so the tuning current was flat and the code-0 spread from ss_cold to ff_cold was 1.50. Their gates moved to vss, with a larger base and feed, which cut the spread to 1.25.
