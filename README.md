@@ -32,7 +32,7 @@ The specification's rows are given in the following table, worst value over the 
 | LO leakage into 50 ohm | at most -55 dBm | -92.6 dBm | -96.2 dBm | -96.6 dBm | -93.2 dBm | extracted core |
 | LO leakage, 10 mismatch samples at tt | at most -55 dBm | -91.96 to -93.72 dBm, every sample centred | | | | extracted core |
 | Power at 1.8 V and 27 C | at most 12 mW | 4.57 mW | 4.34 mW | 4.34 mW | 4.87 mW | extracted core |
-| Drift over -20 to 70 C at code 64 (stretch) | at most 3% | 5.9% | 6.3% | 6.3% | 3.2% | schematic bias, extracted core |
+| Drift over -20 to 70 C at code 64 (stretch) | at most 3% | **5.9% (missed)** | **6.3% (missed)** | **6.3% (missed)** | **3.2% (missed)** | schematic bias, extracted core |
 | Model step against transistors | at most 2 dB | not built | | | | model |
 | Sensitivity for 1e-3 BER (stretch) | at most -60 dBm | not built | | | | model |
 
