@@ -11,7 +11,8 @@ ring_div_free: free-running ring divider at the DAC's mid-code currents
 vdd    vdd   0 pwl 0 0 {ramp} {vdd}
 
 * ---------------------------------------------------------------- bias
-* The DAC's outputs at code 64 and tt
+* Fixed currents, the DAC's code-64 outputs at tt before it was re-centred on
+* the drawn ring (45.1 and 22.9 uA now). The row's window was set at these values.
 iitune vdd itune pwl 0 0 {ramp} {itune}
 iiinj  vdd iinj  pwl 0 0 {ramp} {iinj}
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# procs.tcl   placement, paint and pin helpers for the layout scripts
+# procs.tcl   placement, paint and pin procedures of the layouts
 # ============================================================================
 
 # Generate a kit device, then move its origin to (x, y)
