@@ -102,7 +102,7 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy and p
 
 ## 5. Run time
 
-The CI run of commit 186cee4 took 25 min 26 s (1526 s) of wall time on 8 cores, within the 30 minutes that CI aims at. Its benches ran for about 190 CPU-minutes in all. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit 186cee4 took 25 min 26 s (1526 s) of wall time on 8 cores, within the 30 minutes that CI aims at. Its benches ran for about 190 CPU-minutes in all. Two later clean-clone runs of commits with the same circuits took 27 min 29 s (38ac4af) and 30 min 10 s (3aee055), so the run sits at the 30-minute aim and one run missed it by 10 s. The lock runs (about 10 minutes each, eight of them) set most of the length. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
