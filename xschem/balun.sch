@@ -13,11 +13,7 @@ C {devices/opin.sym} 1160 -130 0 0 {name=p3 lab=outn}
 C {devices/ipin.sym} 280 220 0 0 {name=p4 lab=ib}
 C {devices/iopin.sym} 0 -300 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 -260 0 0 {name=p6 lab=vss}
-T {Supplies} -40 -360 0 0 0.2 0.2 {}
-T {Splitter} 80 -360 0 0 0.2 0.2 {}
-C {devices/capa.sym} 170 -30 0 0 {name=Cw_in m=1 value=10f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -60 3 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/capa.sym} 380 -30 0 0 {name=Cw_gate m=1 value=4f footprint=1206 device="ceramic capacitor"}
 C {sky130_fd_pr/res_high_po.sym} 680 -200 0 0 {name=R1 W=5.73 L=11 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=M1 W=60 L=0.15 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -25,14 +21,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R2 W=5.73 L=12.5 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 50 0 0 {name=C2 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/capa.sym} 960 50 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 960 -100 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="ceramic capacitor"}
-C {sky130_fd_pr/res_high_po.sym} 470 100 2 1 {name=R4 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 470 410 0 0 {name=R3 W=0.69 L=48 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 470 100 2 1 {name=R4 W=0.69 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/capa.sym} 170 -30 0 0 {name=Cw_in m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 380 -30 0 0 {name=Cw_gate m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 960 50 0 0 {name=Cw_outp m=1 value=8f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 960 -100 0 0 {name=Cw_outn m=1 value=8f footprint=1206 device="ceramic capacitor"}
+T {Supplies} -40 -360 0 0 0.2 0.2 {}
+T {Splitter} 80 -360 0 0 0.2 0.2 {}
 N 80 -60 170 -60 {lab=in}
 N 170 -60 250 -60 {lab=in}
 N 310 -60 380 -60 {lab=gate}

@@ -13,24 +13,17 @@ C {devices/opin.sym} 1640 -280 0 0 {name=p3 lab=out}
 C {devices/ipin.sym} -20 420 0 0 {name=p4 lab=ib}
 C {devices/iopin.sym} 0 -380 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 -340 0 0 {name=p6 lab=vss}
-T {Supplies} -40 -440 0 0 0.2 0.2 {}
-T {Signal path} 380 -440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 -60 3 0 {name=C1 W=42 L=42 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {devices/capa.sym} 640 -30 0 0 {name=Cw_gate m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2 W=6.5 L=6.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -60 0 0 {name=M1 W=199.8 L=0.15 nf=54 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C2 W=6.5 L=6.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -220 0 0 {name=M2 W=80 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 1020 -340 0 0 {name=R1 W=5.73 L=3.3 model=res_high_po spiceprefix=X mult=1}
-C {devices/capa.sym} 1420 -250 0 0 {name=Cw_rf m=1 value=40f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1420 -110 0 0 {name=Cw_cascode m=1 value=4f footprint=1206 device="ceramic capacitor"}
-C {devices/capa.sym} 1420 90 0 0 {name=Cw_src m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {sky130_fd_pr/res_high_po.sym} 780 300 2 1 {name=R2 W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 120 500 0 1 {name=M4 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -52,6 +45,13 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 430 0 0 {name=C4 W=15 L=15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 780 300 2 1 {name=R2 W=1.41 L=10 model=res_high_po spiceprefix=X mult=1}
+C {devices/capa.sym} 640 -30 0 0 {name=Cw_gate m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1420 90 0 0 {name=Cw_src m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1420 -110 0 0 {name=Cw_cascode m=1 value=4f footprint=1206 device="ceramic capacitor"}
+C {devices/capa.sym} 1420 -250 0 0 {name=Cw_rf m=1 value=40f footprint=1206 device="ceramic capacitor"}
+T {Supplies} -40 -440 0 0 0.2 0.2 {}
+T {Signal path} 380 -440 0 0 0.2 0.2 {}
 N 380 -60 470 -60 {lab=in}
 N 530 -60 640 -60 {lab=gate}
 N 640 -60 780 -60 {lab=gate}

@@ -16,11 +16,45 @@ C {devices/opin.sym} 480 -100 0 1 {name=p6 lab=outn}
 C {devices/ipin.sym} 540 440 0 0 {name=p7 lab=ib}
 C {devices/iopin.sym} 200 -360 0 0 {name=p8 lab=vdd}
 C {devices/iopin.sym} 200 -320 0 0 {name=p9 lab=vss}
-T {Supplies} 160 -420 0 0 0.2 0.2 {}
-T {Loads and low-pass} 820 -420 0 0 0.2 0.2 {}
-T {RF pair} 420 10 0 0 0.2 0.2 {}
-T {LO doubler} 160 160 0 0 0.2 0.2 {}
-T {Bias} 380 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 660 440 3 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 740 490 0 0 {name=RB2 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 760 580 0 1 {name=MB W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=MT W=80 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 450 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 300 3 0 {name=CC7 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 300 1 1 {name=CC8 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 440 300 3 0 {name=RS7 W=0.69 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 300 1 1 {name=RS8 W=0.69 L=3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 580 330 0 0 {name=CS7 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 330 0 1 {name=CS8 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 740 330 2 0 {name=RG7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1300 330 2 1 {name=RG8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M7 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 300 0 1 {name=M8 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 60 3 0 {name=CC5 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 60 1 1 {name=CC6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 800 110 2 1 {name=RG5 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1240 110 2 0 {name=RG6 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=M5 W=40 L=0.25 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 1 {name=M6 W=40 L=0.25 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 920 -170 0 0 {name=RL5 W=1.41 L=31 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 1120 -170 0 1 {name=RL6 W=1.41 L=31 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/res_high_po.sym} 640 -100 1 0 {name=RF5 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
@@ -33,6 +67,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 1500 -160 0 0 {name=CF6 W=140 L=10 nf=20 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {Supplies} 160 -420 0 0 0.2 0.2 {}
+T {Loads and low-pass} 820 -420 0 0 0.2 0.2 {}
+T {RF pair} 420 10 0 0 0.2 0.2 {}
+T {LO doubler} 160 160 0 0 0.2 0.2 {}
+T {Bias} 380 390 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 920 -200 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1120 -200 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 900 -170 0 0 {name=l3 sig_type=std_logic lab=vss}
@@ -70,18 +109,6 @@ T {matches RF5} 1444 -60 0 0 0.2 0.2 {}
 T {MOS gate 1400 um2: 11 pF sets the pole} 280 -260 0 0 0.2 0.2 {}
 T {and moves little over corners} 280 -240 0 0 0.2 0.2 {}
 T {matches CF5} 1456 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 60 0 0 {name=M5 W=40 L=0.25 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 60 0 1 {name=M6 W=40 L=0.25 nf=8 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 60 3 0 {name=CC5 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1320 60 1 1 {name=CC6 model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 800 110 2 1 {name=RG5 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1240 110 2 0 {name=RG6 W=1.41 L=32 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 60 0 1 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 60 0 0 {name=l16 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 110 0 0 {name=l17 sig_type=std_logic lab=vss}
@@ -120,22 +147,6 @@ T {matches CC5} 1360 100 0 0 0.2 0.2 {}
 T {7.7 kohm: gate feed,} 600 150 0 0 0.2 0.2 {}
 T {11 nV/rtHz} 600 170 0 0 0.2 0.2 {}
 T {7.7 kohm: gate feed} 1280 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M7 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1140 300 0 1 {name=M8 W=30 L=0.15 nf=6 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 300 3 0 {name=CC7 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1780 300 1 1 {name=CC8 model=cap_mim_m3_1 W=16 L=16 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 440 300 3 0 {name=RS7 W=0.69 L=3 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1600 300 1 1 {name=RS8 W=0.69 L=3 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 580 330 0 0 {name=CS7 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 330 0 1 {name=CS8 model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 740 330 2 0 {name=RG7 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 1300 330 2 1 {name=RG8 W=0.35 L=20 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 920 300 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1120 300 0 0 {name=l25 sig_type=std_logic lab=vss}
 N 440 320 440 350 {lab=vss}
@@ -183,17 +194,6 @@ T {matches M7,} 1176 210 0 0 0.2 0.2 {}
 T {separate for mismatch} 1176 230 0 0 0.2 0.2 {}
 T {21 kohm: gate feed} 760 390 0 0 0.2 0.2 {}
 T {21 kohm: gate feed} 1136 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 660 440 3 0 {name=RB1 W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po.sym} 740 490 0 0 {name=RB2 W=0.35 L=14 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 760 580 0 1 {name=MB W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 580 0 0 {name=MT W=80 L=0.5 nf=20 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1080 450 0 0 {name=CT model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 N 540 440 630 440 {lab=ib}
 N 740 360 740 440 {lab=gdbl}
 N 740 440 740 460 {lab=gdbl}
