@@ -1,4 +1,8 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2
+* ============================================================
+* lna.sym    symbol of the cascode LNA
+* ============================================================
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
