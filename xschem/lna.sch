@@ -141,5 +141,5 @@ T {four of M6: 150 uA,} 560 200 0 0 0.2 0.2 {}
 T {charges the gate fast} 560 220 0 0 0.2 0.2 {}
 T {ten fingers of M1: 1:5.4,} 560 580 0 0 0.2 0.2 {}
 T {0.94 mA in M1} 560 600 0 0 0.2 0.2 {}
-T {15x15: 0.46 pF shorts} 1000 420 0 0 0.2 0.2 {}
-T {M3 and M7 noise at RF} 1000 440 0 0 0.2 0.2 {}
+T {15x15: 0.46 pF shorts} 1100 420 0 0 0.2 0.2 {}
+T {M3 and M7 noise at RF} 1100 440 0 0 0.2 0.2 {}
