@@ -7,15 +7,15 @@ E {}
 T {========================================================
 bias_dac.sch   mirror bias and ring tuning DAC
 ========================================================} -300 -600 0 0 0.2 0.2 {}
-C {devices/ipin.sym} -300 -400 0 0 {name=p1 lab=iref}
-C {devices/ipin.sym} -300 -370 0 0 {name=p2 lab=code[6:0]}
-C {devices/opin.sym} -300 -340 0 0 {name=p3 lab=itune}
-C {devices/opin.sym} -300 -310 0 0 {name=p4 lab=iinj}
-C {devices/opin.sym} -300 -280 0 0 {name=p5 lab=ib_lna}
-C {devices/opin.sym} -300 -250 0 0 {name=p6 lab=ib_bal}
-C {devices/opin.sym} -300 -220 0 0 {name=p7 lab=ib_mix}
-C {devices/iopin.sym} -300 -190 0 0 {name=p8 lab=vdd}
-C {devices/iopin.sym} -300 -160 0 0 {name=p9 lab=vss}
+C {devices/ipin.sym} -160 180 0 0 {name=p1 lab=iref}
+C {devices/ipin.sym} 2580 480 0 0 {name=p2 lab=code[6:0]}
+C {devices/opin.sym} 5700 -160 0 0 {name=p3 lab=itune}
+C {devices/opin.sym} 6020 -160 0 0 {name=p4 lab=iinj}
+C {devices/opin.sym} 900 -160 0 0 {name=p5 lab=ib_lna}
+C {devices/opin.sym} 1220 -160 0 0 {name=p6 lab=ib_bal}
+C {devices/opin.sym} 1540 -160 0 0 {name=p7 lab=ib_mix}
+C {devices/iopin.sym} -160 -420 0 1 {name=p8 lab=vdd}
+C {devices/iopin.sym} -160 380 0 1 {name=p9 lab=vss}
 T {M30 and M31 take a share off the base and the unit feed that grows with vdd
 and at the fast corner, because the ring runs faster there. Their gates sit at vss,
 so the share is a PMOS current that follows no resistor. Gates on the IREF diode
@@ -23,325 +23,436 @@ left them below threshold at every corner but ff_hot_high.
 Code 0 at ff_cold gives 24 uA, about the least at which the ring stays starved at
 1.98 V, so the base must not shrink there. Below it the ring holds near 2.3 GHz at
 ff_cold and stops at ff_hot_high.
-itune settles about 70 ns after the supply ramp at tt and 80 ns at ff_cold.} -300 -180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 0 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+itune settles about 70 ns after the supply ramp at tt and 80 ns at ff_cold.} -300 -560 0 0 0.2 0.2 {}
+T {W 6u L 4u: IREF diode,
+strong inversion for
+matching} 110 220 0 0 0.2 0.2 {}
+T {same as M1: 20 uA into M3} 530 240 0 0 0.2 0.2 {}
+T {W 9.24u: 31 uA feed,
+full scale 31 uA at
+ss_cold and 22 uA at
+ff_cold} 2170 120 0 0 0.2 0.2 {}
+T {estimated wire load, 40 um on iref} -330 290 0 0 0.2 0.2 {}
+T {8 units of 2u/1u: bias
+diode} 450 -240 0 0 0.2 0.2 {}
+T {8 units, 1:1 with M3: 20
+uA} 770 -240 0 0 0.2 0.2 {}
+T {8 units, 1:1 with M3: 20
+uA} 1090 -240 0 0 0.2 0.2 {}
+T {4 units, 1:2 with M3: 10
+uA} 1410 -240 0 0 0.2 0.2 {}
+T {W 1.89u L 3.9u: the unit feed's share,
+so the LSB at ff_cold stays under 10 MHz} 1870 -250 0 0 0.2 0.2 {}
+T {W 16u L 1u: feed diode, low
+overdrive keeps M7 saturated
+at 1.62 V} 2170 -120 0 0 0.2 0.2 {}
+T {W 16u L 1u: copies
+the feed into dref} 2510 -320 0 0 0.2 0.2 {}
+T {96 units of 0.84u/2u:
+about 220 nA a unit at
+tt} 2510 220 0 0 0.2 0.2 {}
+T {estimated wire load, 40 um on dref} 2510 20 0 0 0.2 0.2 {}
+T {switch of bit 0} 2810 110 0 0 0.2 0.2 {}
+T {unit 0.84u/2u, about 220 nA, 1
+unit. Four times the area of
+0.42u/1u halves the unit
+mismatch and keeps the major
+carries monotonic} 2810 240 0 0 0.2 0.2 {}
+T {switch of bit 1} 3130 110 0 0 0.2 0.2 {}
+T {2 units} 3130 240 0 0 0.2 0.2 {}
+T {switch of bit 2} 3450 110 0 0 0.2 0.2 {}
+T {4 units} 3450 240 0 0 0.2 0.2 {}
+T {switch of bit 3} 3770 110 0 0 0.2 0.2 {}
+T {8 units} 3770 240 0 0 0.2 0.2 {}
+T {switch of bit 4} 4090 110 0 0 0.2 0.2 {}
+T {16 units} 4090 240 0 0 0.2 0.2 {}
+T {switch of bit 5} 4410 110 0 0 0.2 0.2 {}
+T {32 units} 4410 240 0 0 0.2 0.2 {}
+T {switch of bit 6} 4730 110 0 0 0.2 0.2 {}
+T {64 units} 4730 240 0 0 0.2 0.2 {}
+T {W 64u L 1u: low overdrive,
+so M14 and the bits stay
+saturated at 1.62 V} 5270 -240 0 0 0.2 0.2 {}
+T {same as M11: itune equals
+the sum} 5570 -240 0 0 0.2 0.2 {}
+T {W 32u L 1u: iinj, itune /
+2} 5890 -240 0 0 0.2 0.2 {}
+T {estimated wire load, 40 um on sum} 5000 110 0 0 0.2 0.2 {}
+T {estimated wire load, 100 um on itune} 5670 -60 0 0 0.2 0.2 {}
+T {estimated wire load, 100 um on iinj} 5990 -60 0 0 0.2 0.2 {}
+T {matches the
+bit switches} 5350 110 0 0 0.2 0.2 {}
+T {W 12.9u L 4u: 43 uA, M30
+takes its share back} 5350 240 0 0 0.2 0.2 {}
+T {W 1.13u L 2u: gate at vss,
+about 5 uA at 1.62 V ss and 16
+uA at 1.98 V ff off the base} 5630 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 220 30 0 1 {name=l2 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 0 0 0 {name=l3 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 220 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {W 6u L 4u: IREF diode, strong inversion for matching} 260 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 0 0 0 {name=M2 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 420 250 0 0 {name=M2 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 640 30 0 1 {name=l6 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 0 0 0 {name=l7 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 640 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {same as M1: 20 uA into M3} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=M3 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2140 250 0 0 {name=M7 W=9.24 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 -30 0 1 {name=l9 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 30 0 1 {name=l10 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1020 0 0 0 {name=l11 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1060 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {8 units of 2u/1u: bias diode} 1100 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 0 0 0 {name=M4 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+C {devices/capa.sym} -120 210 0 0 {name=Cwiref
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -300 0 0 {name=M3 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 -30 0 1 {name=l13 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 30 0 1 {name=l14 sig_type=std_logic lab=ib_lna}
-C {devices/lab_pin.sym} 1440 0 0 0 {name=l15 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1480 0 0 1 {name=l16 sig_type=std_logic lab=vdd}
-T {8 units, 1:1 with M3: 20 uA} 1520 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 0 0 0 {name=M5 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 740 -300 0 0 {name=M4 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1900 30 0 1 {name=l18 sig_type=std_logic lab=ib_bal}
-C {devices/lab_pin.sym} 1860 0 0 0 {name=l19 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 1900 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {8 units, 1:1 with M3: 20 uA} 1940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 200 0 0 {name=M6 W=2 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1060 -300 0 0 {name=M5 W=2 L=1 nf=1 mult=8 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 170 0 1 {name=l21 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l22 sig_type=std_logic lab=ib_mix}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l23 sig_type=std_logic lab=pbias}
-C {devices/lab_pin.sym} 220 200 0 1 {name=l24 sig_type=std_logic lab=vdd}
-T {4 units, 1:2 with M3: 10 uA} 260 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 200 0 0 {name=M7 W=9.24 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1380 -300 0 0 {name=M6 W=2 L=1 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 170 0 1 {name=l25 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 640 230 0 1 {name=l26 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l27 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 640 200 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {W 9.24u: 31 uA feed, full scale 31 uA at ss_cold and 22 uA at ff_cold} 680 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1840 -300 0 0 {name=M31 W=1.89 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 170 0 1 {name=l29 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 230 0 1 {name=l30 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l31 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 1060 200 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {W 16u L 1u: feed diode, low overdrive keeps M7 saturated at 1.62 V} 1100 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 200 0 0 {name=M9 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2300 -300 0 1 {name=M8 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 170 0 1 {name=l33 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1480 230 0 1 {name=l34 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1440 200 0 0 {name=l35 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 1480 200 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {W 16u L 1u: copies the feed into dref} 1520 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M10 W=0.84 L=2 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 2380 -300 0 0 {name=M9 W=16 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 170 0 1 {name=l37 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1900 230 0 1 {name=l38 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 200 0 0 {name=l39 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1900 200 0 1 {name=l40 sig_type=std_logic lab=vss}
-T {96 units of 0.84u/2u: about 220 nA a unit at tt} 1940 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 400 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2380 250 0 0 {name=M10 W=0.84 L=2 nf=1 mult=96 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 370 0 1 {name=l41 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 430 0 1 {name=l42 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 180 400 0 0 {name=l43 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 220 400 0 1 {name=l44 sig_type=std_logic lab=vdd}
-T {W 64u L 1u: low overdrive, so M14 and the bits stay saturated at 1.62 V} 260 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 400 0 0 {name=M12 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/capa.sym} 2460 30 0 0 {name=Cwdref
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 250 0 0 {name=M16 W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 370 0 1 {name=l45 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 430 0 1 {name=l46 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 600 400 0 0 {name=l47 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 640 400 0 1 {name=l48 sig_type=std_logic lab=vdd}
-T {same as M11: itune equals the sum} 680 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 400 0 0 {name=M13 W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2700 120 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 370 0 1 {name=l49 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 430 0 1 {name=l50 sig_type=std_logic lab=iinj}
-C {devices/lab_pin.sym} 1020 400 0 0 {name=l51 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1060 400 0 1 {name=l52 sig_type=std_logic lab=vdd}
-T {W 32u L 1u: iinj, itune / 2} 1100 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 400 0 0 {name=M14 W=12.9 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3020 250 0 0 {name=M18 W=0.84 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 370 0 1 {name=l53 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 1480 430 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 400 0 0 {name=l55 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 1480 400 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {W 12.9u L 4u: 43 uA, M30 takes its share back} 1520 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 400 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3020 120 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 370 0 1 {name=l57 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1900 430 0 1 {name=l58 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 1860 400 0 0 {name=l59 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1900 400 0 1 {name=l60 sig_type=std_logic lab=vss}
-T {matches the bit switches} 1940 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 600 0 0 {name=M30 W=1.13 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3340 250 0 0 {name=M20 W=0.84 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 570 0 1 {name=l61 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 630 0 1 {name=l62 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 180 600 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 220 600 0 1 {name=l64 sig_type=std_logic lab=vdd}
-T {W 1.13u L 2u: gate at vss, about 5 uA at 1.62 V ss
-and 16 uA at 1.98 V ff off the base} 260 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 600 0 0 {name=M31 W=1.89 L=3.9 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3340 120 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 570 0 1 {name=l65 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 640 630 0 1 {name=l66 sig_type=std_logic lab=pfeed}
-C {devices/lab_pin.sym} 600 600 0 0 {name=l67 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 640 600 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {W 1.89u L 3.9u: the unit feed's share, so the LSB at ff_cold stays under 10 MHz} 680 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=M16 W=0.84 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3660 250 0 0 {name=M22 W=0.84 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 570 0 1 {name=l69 sig_type=std_logic lab=bit0}
-C {devices/lab_pin.sym} 1060 630 0 1 {name=l70 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 600 0 0 {name=l71 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1060 600 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {unit 0.84u/2u, about 220 nA, 1 unit. Four times the area of
-0.42u/1u halves the unit mismatch and keeps the major carries monotonic} 1100 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 600 0 0 {name=M17 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3660 120 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 570 0 1 {name=l73 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1480 630 0 1 {name=l74 sig_type=std_logic lab=bit0}
-C {devices/lab_pin.sym} 1440 600 0 0 {name=l75 sig_type=std_logic lab=code[0]}
-C {devices/lab_pin.sym} 1480 600 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {switch of bit 0} 1520 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 600 0 0 {name=M18 W=0.84 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3980 250 0 0 {name=M24 W=0.84 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 570 0 1 {name=l77 sig_type=std_logic lab=bit1}
-C {devices/lab_pin.sym} 1900 630 0 1 {name=l78 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 600 0 0 {name=l79 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1900 600 0 1 {name=l80 sig_type=std_logic lab=vss}
-T {2 units} 1940 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 800 0 0 {name=M19 W=0.42 L=0.15 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3980 120 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 770 0 1 {name=l81 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 220 830 0 1 {name=l82 sig_type=std_logic lab=bit1}
-C {devices/lab_pin.sym} 180 800 0 0 {name=l83 sig_type=std_logic lab=code[1]}
-C {devices/lab_pin.sym} 220 800 0 1 {name=l84 sig_type=std_logic lab=vss}
-T {switch of bit 1} 260 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 800 0 0 {name=M20 W=0.84 L=2 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4300 250 0 0 {name=M26 W=0.84 L=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 770 0 1 {name=l85 sig_type=std_logic lab=bit2}
-C {devices/lab_pin.sym} 640 830 0 1 {name=l86 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 600 800 0 0 {name=l87 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 640 800 0 1 {name=l88 sig_type=std_logic lab=vss}
-T {4 units} 680 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=M21 W=0.42 L=0.15 nf=1 mult=4 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4300 120 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 770 0 1 {name=l89 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1060 830 0 1 {name=l90 sig_type=std_logic lab=bit2}
-C {devices/lab_pin.sym} 1020 800 0 0 {name=l91 sig_type=std_logic lab=code[2]}
-C {devices/lab_pin.sym} 1060 800 0 1 {name=l92 sig_type=std_logic lab=vss}
-T {switch of bit 2} 1100 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 800 0 0 {name=M22 W=0.84 L=2 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4620 250 0 0 {name=M28 W=0.84 L=2 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 770 0 1 {name=l93 sig_type=std_logic lab=bit3}
-C {devices/lab_pin.sym} 1480 830 0 1 {name=l94 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1440 800 0 0 {name=l95 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1480 800 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {8 units} 1520 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 800 0 0 {name=M23 W=0.42 L=0.15 nf=1 mult=8 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 4620 120 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 770 0 1 {name=l97 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1900 830 0 1 {name=l98 sig_type=std_logic lab=bit3}
-C {devices/lab_pin.sym} 1860 800 0 0 {name=l99 sig_type=std_logic lab=code[3]}
-C {devices/lab_pin.sym} 1900 800 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {switch of bit 3} 1940 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1000 0 0 {name=M24 W=0.84 L=2 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5240 -300 0 0 {name=M11 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 970 0 1 {name=l101 sig_type=std_logic lab=bit4}
-C {devices/lab_pin.sym} 220 1030 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 180 1000 0 0 {name=l103 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 220 1000 0 1 {name=l104 sig_type=std_logic lab=vss}
-T {16 units} 260 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1000 0 0 {name=M25 W=0.42 L=0.15 nf=1 mult=16 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5540 -300 0 0 {name=M12 W=64 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 640 970 0 1 {name=l105 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 640 1030 0 1 {name=l106 sig_type=std_logic lab=bit4}
-C {devices/lab_pin.sym} 600 1000 0 0 {name=l107 sig_type=std_logic lab=code[4]}
-C {devices/lab_pin.sym} 640 1000 0 1 {name=l108 sig_type=std_logic lab=vss}
-T {switch of bit 4} 680 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1000 0 0 {name=M26 W=0.84 L=2 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 5860 -300 0 0 {name=M13 W=32 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1060 970 0 1 {name=l109 sig_type=std_logic lab=bit5}
-C {devices/lab_pin.sym} 1060 1030 0 1 {name=l110 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 1000 0 0 {name=l111 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1060 1000 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {32 units} 1100 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1000 0 0 {name=M27 W=0.42 L=0.15 nf=1 mult=32 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1480 970 0 1 {name=l113 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1480 1030 0 1 {name=l114 sig_type=std_logic lab=bit5}
-C {devices/lab_pin.sym} 1440 1000 0 0 {name=l115 sig_type=std_logic lab=code[5]}
-C {devices/lab_pin.sym} 1480 1000 0 1 {name=l116 sig_type=std_logic lab=vss}
-T {switch of bit 5} 1520 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1000 0 0 {name=M28 W=0.84 L=2 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 1900 970 0 1 {name=l117 sig_type=std_logic lab=bit6}
-C {devices/lab_pin.sym} 1900 1030 0 1 {name=l118 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1860 1000 0 0 {name=l119 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1900 1000 0 1 {name=l120 sig_type=std_logic lab=vss}
-T {64 units} 1940 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=M29 W=0.42 L=0.15 nf=1 mult=64 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 220 1170 0 1 {name=l121 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 220 1230 0 1 {name=l122 sig_type=std_logic lab=bit6}
-C {devices/lab_pin.sym} 180 1200 0 0 {name=l123 sig_type=std_logic lab=code[6]}
-C {devices/lab_pin.sym} 220 1200 0 1 {name=l124 sig_type=std_logic lab=vss}
-T {switch of bit 6} 260 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 620 1200 0 0 {name=Cwitune
+C {devices/capa.sym} 4980 70 0 0 {name=Cwsum
+m=1
+value=8f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/capa.sym} 5640 -130 0 0 {name=Cwitune
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 620 1170 0 1 {name=l125 sig_type=std_logic lab=itune}
-C {devices/lab_pin.sym} 620 1230 0 1 {name=l126 sig_type=std_logic lab=vss}
-T {estimated wire load, 100 um on itune} 660 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1040 1200 0 0 {name=Cwiinj
+C {devices/capa.sym} 5960 -130 0 0 {name=Cwiinj
 m=1
 value=20f
 footprint=1206
 device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1040 1170 0 1 {name=l127 sig_type=std_logic lab=iinj}
-C {devices/lab_pin.sym} 1040 1230 0 1 {name=l128 sig_type=std_logic lab=vss}
-T {estimated wire load, 100 um on iinj} 1080 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1460 1200 0 0 {name=Cwsum
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1460 1170 0 1 {name=l129 sig_type=std_logic lab=sum}
-C {devices/lab_pin.sym} 1460 1230 0 1 {name=l130 sig_type=std_logic lab=vss}
-T {estimated wire load, 40 um on sum} 1500 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1880 1200 0 0 {name=Cwdref
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 1880 1170 0 1 {name=l131 sig_type=std_logic lab=dref}
-C {devices/lab_pin.sym} 1880 1230 0 1 {name=l132 sig_type=std_logic lab=vss}
-T {estimated wire load, 40 um on dref} 1920 1240 0 0 0.2 0.2 {}
-C {devices/capa.sym} 200 1400 0 0 {name=Cwiref
-m=1
-value=8f
-footprint=1206
-device="ceramic capacitor"}
-C {devices/lab_pin.sym} 200 1370 0 1 {name=l133 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 200 1430 0 1 {name=l134 sig_type=std_logic lab=vss}
-T {estimated wire load, 40 um on iref} 240 1440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 120 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 5240 250 0 0 {name=M14 W=12.9 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8.sym} 5520 120 0 0 {name=M30 W=1.13 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 20 250 0 1 {name=l1 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 440 250 0 1 {name=l2 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2160 250 0 1 {name=l3 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} -120 240 3 0 {name=l4 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 440 0 1 0 {name=l5 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 440 -300 0 1 {name=l6 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 760 -300 0 1 {name=l7 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1080 -300 0 1 {name=l8 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1400 -300 0 1 {name=l9 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1820 -300 0 0 {name=l10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1860 -300 0 1 {name=l11 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2280 -300 0 0 {name=l12 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2400 -300 0 1 {name=l13 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 2160 0 1 0 {name=l14 sig_type=std_logic lab=pfeed}
+C {devices/lab_pin.sym} 2400 250 0 1 {name=l15 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 2400 -100 1 0 {name=l16 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 2460 60 3 0 {name=l17 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 250 0 1 {name=l18 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2720 120 0 1 {name=l19 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2680 120 0 0 {name=l20 sig_type=std_logic lab=code[0]}
+C {devices/lab_wire.sym} 2720 190 1 0 {name=l21 sig_type=std_logic lab=bit0}
+C {devices/lab_pin.sym} 3040 250 0 1 {name=l22 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3040 120 0 1 {name=l23 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 120 0 0 {name=l24 sig_type=std_logic lab=code[1]}
+C {devices/lab_wire.sym} 3040 190 1 0 {name=l25 sig_type=std_logic lab=bit1}
+C {devices/lab_pin.sym} 3360 250 0 1 {name=l26 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3360 120 0 1 {name=l27 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3320 120 0 0 {name=l28 sig_type=std_logic lab=code[2]}
+C {devices/lab_wire.sym} 3360 190 1 0 {name=l29 sig_type=std_logic lab=bit2}
+C {devices/lab_pin.sym} 3680 250 0 1 {name=l30 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3680 120 0 1 {name=l31 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3640 120 0 0 {name=l32 sig_type=std_logic lab=code[3]}
+C {devices/lab_wire.sym} 3680 190 1 0 {name=l33 sig_type=std_logic lab=bit3}
+C {devices/lab_pin.sym} 4000 250 0 1 {name=l34 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4000 120 0 1 {name=l35 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3960 120 0 0 {name=l36 sig_type=std_logic lab=code[4]}
+C {devices/lab_wire.sym} 4000 190 1 0 {name=l37 sig_type=std_logic lab=bit4}
+C {devices/lab_pin.sym} 4320 250 0 1 {name=l38 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4320 120 0 1 {name=l39 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4280 120 0 0 {name=l40 sig_type=std_logic lab=code[5]}
+C {devices/lab_wire.sym} 4320 190 1 0 {name=l41 sig_type=std_logic lab=bit5}
+C {devices/lab_pin.sym} 4640 250 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4640 120 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 4600 120 0 0 {name=l44 sig_type=std_logic lab=code[6]}
+C {devices/lab_wire.sym} 4640 190 1 0 {name=l45 sig_type=std_logic lab=bit6}
+C {devices/lab_pin.sym} 5260 -300 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5560 -300 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5880 -300 0 1 {name=l48 sig_type=std_logic lab=vdd}
+C {devices/lab_wire.sym} 4900 40 0 0 {name=l49 sig_type=std_logic lab=sum}
+C {devices/lab_pin.sym} 4980 100 3 0 {name=l50 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5640 -100 3 0 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5960 -100 3 0 {name=l52 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5260 120 0 1 {name=l53 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5260 250 0 1 {name=l54 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 5540 120 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5220 120 0 0 {name=l56 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 5220 250 0 0 {name=l57 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 5500 120 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 5260 190 1 0 {name=l59 sig_type=std_logic lab=base}
+C {devices/lab_pin.sym} 5540 70 1 0 {name=l60 sig_type=std_logic lab=vdd}
+N 20 280 20 380 {lab=vss}
+N -20 250 -20 320 {lab=iref}
+N 440 280 440 380 {lab=vss}
+N 400 250 400 320 {lab=iref}
+N 2160 280 2160 380 {lab=vss}
+N 2120 250 2120 320 {lab=iref}
+N -160 180 -120 180 {lab=iref}
+N -120 180 -60 180 {lab=iref}
+N -60 180 20 180 {lab=iref}
+N 20 180 20 220 {lab=iref}
+N -60 180 -60 320 {lab=iref}
+N -60 320 -20 320 {lab=iref}
+N -20 320 400 320 {lab=iref}
+N 400 320 2120 320 {lab=iref}
+N 440 -270 440 -240 {lab=pbias}
+N 440 -240 440 0 {lab=pbias}
+N 440 0 440 220 {lab=pbias}
+N 440 -240 380 -240 {lab=pbias}
+N 380 -240 380 -370 {lab=pbias}
+N 380 -370 400 -370 {lab=pbias}
+N 440 -330 440 -420 {lab=vdd}
+N 400 -300 400 -370 {lab=pbias}
+N 760 -330 760 -420 {lab=vdd}
+N 720 -300 720 -370 {lab=pbias}
+N 760 -270 760 -160 {lab=ib_lna}
+N 760 -160 900 -160 {lab=ib_lna}
+N 1080 -330 1080 -420 {lab=vdd}
+N 1040 -300 1040 -370 {lab=pbias}
+N 1080 -270 1080 -160 {lab=ib_bal}
+N 1080 -160 1220 -160 {lab=ib_bal}
+N 1400 -330 1400 -420 {lab=vdd}
+N 1360 -300 1360 -370 {lab=pbias}
+N 1400 -270 1400 -160 {lab=ib_mix}
+N 1400 -160 1540 -160 {lab=ib_mix}
+N 400 -370 720 -370 {lab=pbias}
+N 720 -370 1040 -370 {lab=pbias}
+N 1040 -370 1360 -370 {lab=pbias}
+N 1860 -330 1860 -420 {lab=vdd}
+N 2280 -330 2280 -420 {lab=vdd}
+N 2400 -330 2400 -420 {lab=vdd}
+N 2320 -300 2340 -300 {lab=pfeed}
+N 2340 -300 2360 -300 {lab=pfeed}
+N 2280 -270 2280 -240 {lab=pfeed}
+N 2280 -240 2280 -200 {lab=pfeed}
+N 2280 -200 2160 -200 {lab=pfeed}
+N 2160 -200 1860 -200 {lab=pfeed}
+N 1860 -200 1860 -270 {lab=pfeed}
+N 2160 -200 2160 0 {lab=pfeed}
+N 2160 0 2160 220 {lab=pfeed}
+N 2280 -240 2340 -240 {lab=pfeed}
+N 2340 -240 2340 -300 {lab=pfeed}
+N 2400 280 2400 380 {lab=vss}
+N 2400 -270 2400 -100 {lab=dref}
+N 2400 -100 2400 0 {lab=dref}
+N 2400 0 2400 180 {lab=dref}
+N 2400 180 2400 220 {lab=dref}
+N 2400 180 2320 180 {lab=dref}
+N 2320 180 2320 320 {lab=dref}
+N 2320 320 2360 320 {lab=dref}
+N 2360 250 2360 320 {lab=dref}
+N 2400 0 2460 0 {lab=dref}
+N 2720 150 2720 190 {lab=bit0}
+N 2720 190 2720 220 {lab=bit0}
+N 2720 280 2720 380 {lab=vss}
+N 2680 250 2680 320 {lab=dref}
+N 2720 90 2720 40 {lab=sum}
+N 3040 150 3040 190 {lab=bit1}
+N 3040 190 3040 220 {lab=bit1}
+N 3040 280 3040 380 {lab=vss}
+N 3000 250 3000 320 {lab=dref}
+N 3040 90 3040 40 {lab=sum}
+N 3360 150 3360 190 {lab=bit2}
+N 3360 190 3360 220 {lab=bit2}
+N 3360 280 3360 380 {lab=vss}
+N 3320 250 3320 320 {lab=dref}
+N 3360 90 3360 40 {lab=sum}
+N 3680 150 3680 190 {lab=bit3}
+N 3680 190 3680 220 {lab=bit3}
+N 3680 280 3680 380 {lab=vss}
+N 3640 250 3640 320 {lab=dref}
+N 3680 90 3680 40 {lab=sum}
+N 4000 150 4000 190 {lab=bit4}
+N 4000 190 4000 220 {lab=bit4}
+N 4000 280 4000 380 {lab=vss}
+N 3960 250 3960 320 {lab=dref}
+N 4000 90 4000 40 {lab=sum}
+N 4320 150 4320 190 {lab=bit5}
+N 4320 190 4320 220 {lab=bit5}
+N 4320 280 4320 380 {lab=vss}
+N 4280 250 4280 320 {lab=dref}
+N 4320 90 4320 40 {lab=sum}
+N 4640 150 4640 190 {lab=bit6}
+N 4640 190 4640 220 {lab=bit6}
+N 4640 280 4640 380 {lab=vss}
+N 4600 250 4600 320 {lab=dref}
+N 4640 90 4640 40 {lab=sum}
+N 2360 320 2680 320 {lab=dref}
+N 2680 320 3000 320 {lab=dref}
+N 3000 320 3320 320 {lab=dref}
+N 3320 320 3640 320 {lab=dref}
+N 3640 320 3960 320 {lab=dref}
+N 3960 320 4280 320 {lab=dref}
+N 4280 320 4600 320 {lab=dref}
+N 5260 -330 5260 -420 {lab=vdd}
+N 5220 -300 5220 -370 {lab=sum}
+N 5560 -330 5560 -420 {lab=vdd}
+N 5520 -300 5520 -370 {lab=sum}
+N 5880 -330 5880 -420 {lab=vdd}
+N 5840 -300 5840 -370 {lab=sum}
+N 5220 -370 5520 -370 {lab=sum}
+N 5520 -370 5840 -370 {lab=sum}
+N 5260 -270 5260 -240 {lab=sum}
+N 5260 -240 5200 -240 {lab=sum}
+N 5200 -240 5200 -370 {lab=sum}
+N 5200 -370 5220 -370 {lab=sum}
+N 5260 -240 5260 40 {lab=sum}
+N 2720 40 3040 40 {lab=sum}
+N 3040 40 3360 40 {lab=sum}
+N 3360 40 3680 40 {lab=sum}
+N 3680 40 4000 40 {lab=sum}
+N 4000 40 4320 40 {lab=sum}
+N 4320 40 4640 40 {lab=sum}
+N 4640 40 4900 40 {lab=sum}
+N 4900 40 4980 40 {lab=sum}
+N 4980 40 5260 40 {lab=sum}
+N 5560 -270 5560 -160 {lab=itune}
+N 5560 -160 5640 -160 {lab=itune}
+N 5640 -160 5700 -160 {lab=itune}
+N 5880 -270 5880 -160 {lab=iinj}
+N 5880 -160 5960 -160 {lab=iinj}
+N 5960 -160 6020 -160 {lab=iinj}
+N 5260 90 5260 40 {lab=sum}
+N 5260 150 5260 190 {lab=base}
+N 5260 190 5260 220 {lab=base}
+N 5540 150 5540 190 {lab=base}
+N 5540 190 5260 190 {lab=base}
+N 5540 90 5540 70 {lab=vdd}
+N 5260 280 5260 380 {lab=vss}
+N -160 -420 440 -420 {lab=vdd}
+N 440 -420 760 -420 {lab=vdd}
+N 760 -420 1080 -420 {lab=vdd}
+N 1080 -420 1400 -420 {lab=vdd}
+N 1400 -420 1860 -420 {lab=vdd}
+N 1860 -420 2280 -420 {lab=vdd}
+N 2280 -420 2400 -420 {lab=vdd}
+N 2400 -420 5260 -420 {lab=vdd}
+N 5260 -420 5560 -420 {lab=vdd}
+N 5560 -420 5880 -420 {lab=vdd}
+N -160 380 20 380 {lab=vss}
+N 20 380 440 380 {lab=vss}
+N 440 380 2160 380 {lab=vss}
+N 2160 380 2400 380 {lab=vss}
+N 2400 380 2720 380 {lab=vss}
+N 2720 380 3040 380 {lab=vss}
+N 3040 380 3360 380 {lab=vss}
+N 3360 380 3680 380 {lab=vss}
+N 3680 380 4000 380 {lab=vss}
+N 4000 380 4320 380 {lab=vss}
+N 4320 380 4640 380 {lab=vss}
+N 4640 380 5260 380 {lab=vss}
