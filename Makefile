@@ -11,7 +11,7 @@ NETLIST := $(CELLS:%=build/%.spice)
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout typical test crossings lock-edges clean
+.PHONY: all netlists layout typical test crossings lock-edges plots clean
 
 all: typical
 
@@ -54,6 +54,14 @@ lock-edges: netlists layout
 	  -j 6 --out build/lock_edges | tee build/lock_edges.txt
 	signoff sim bench/block/chain.toml lock_edges --corner ff_cold --at direction=-1,1 --at start_mhz=50 \
 	  -j 2 --out build/lock_edges_ff | tee -a build/lock_edges.txt
+
+# Datasheet curves from the front sweep, a whole sign-off run of signoff/lirlock.toml
+# (RUN, its folder) and the lock-edge printout, outside CI
+RUN ?= build/signoff/lirlock
+plots: netlists layout
+	signoff sim bench/block/front.toml front_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/front_sweep
+	$(PYTHON) doc/plots/plots.py --run $(RUN) --front build/front_sweep --edges build/lock_edges.txt
+	$${PYTHON_EXE:-python3} doc/plots/layout_png.py
 
 clean:
 	rm -rf build

@@ -214,3 +214,24 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 7.8 Ring slowed by its drawn wiring
    The drawn ring carries 5.8 to 6.1 fF of wiring on each ring node against the 3 fF that the schematic estimated, and about 13% of the slowdown is coupling between the nodes inside the stage columns. Twice the free-running frequency at code 64 fell by 4.6 to 12.4% against the schematic with its estimates, and by 23 to 26% against the bare devices, so at ss_cold code 127 reached only 2.230 GHz and no code centred the ring. Widening the track gap from 0.2 to 0.52 um and moving each drain riser away from its gate riser recovered 4% at tt. The tuning DAC was re-centred on the extracted ring (5.23).
+
+8. Model
+========
+
+8.1 Ring's locked phase is not a sine
+   Adler's relation gives the lock edges and the phase slope at the centre from one injection strength. The drawn ring at 10 mV of drive moves its locked phase by only 7.5 degrees for 8 MHz at the input, which a sine characteristic would give with a range of 122 MHz, while its edges lie 63 MHz apart. The tail injection acts only near the first stage's falling edge, so the phase is steep at the centre and saturates well before 90 degrees. The model keeps Adler's range from the edges and divides the locked phase by the measured ratio of the two ranges, which it calls the ring's compression.
+
+8.2 Swept lock edges read late
+   The ring run sweeps the tone at 200 MHz/us to find both edges in one short transient, and at that rate the slip detector reads each edge 6 to 10 MHz late. Each reading is taken back to a static edge by running the model's own phase equation under the same ramp and threshold.
+
+8.3 Mixer output still settling after the supply ramp
+   The first RF phase of the mixer run still moved by 0.23 mV within its 100 ns window at 950 ns, because the bias start-up is slower than the filter pole. Each window's final value is now extrapolated from three equal parts of it (Aitken's method), which recovers the settled value within 0.01 mV 200 ns after a phase step, so the run is half as long.
+
+8.4 Kickback on the RF node
+   In the whole circuit the RF node carries 7.25 mV at -55 dBm where the AC gain gives 5.27 mV, and in the mixer run it carries 4.7 mV where the tone alone is 3.3 mV, because the balun and mixer kick about 2.1 mV at twice the LO back onto it. Read from the RF node, the mixer gain came out 3.2 dB low and theta 20 degrees off, so the model step missed the transistors by 3.5 dB. That part is locked to the LO and adds only a constant to the output. The mixer run now separates the tone from it over its three RF phases, and the core run reads the tone's phase from the source and the AC phase of the front end.
+
+8.5 Paused transients that paused again at once
+   A stop condition stays set after ngspice resumes, so every resume of the stepped runs paused again at the first step. Each new stop condition now follows a delete of the old one.
+
+8.6 Deck parameters unseen by the control block
+   A .param value cannot be read in the control language, so the mixer and ring runs read an undefined amplitude and stopped. The values that the control block needs are also given as .csparam.

@@ -208,6 +208,20 @@ def window_mean(time, signal, start, stop):
     return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (stop - start))
 
 
+def settled_mean(time, signal, start, stop):
+    """Final value of a signal settling exponentially, from three equal windows.
+
+    Aitken's extrapolation of the three window means removes a single
+    exponential tail; a signal already settled returns its last mean.
+    """
+    third = (stop - start) / 3
+    means = [window_mean(time, signal, start + index * third, start + (index + 1) * third) for index in range(3)]
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == second or abs(second) >= abs(first):
+        return means[2]
+    return means[2] - second * second / (second - first)
+
+
 def baseband_step(time, signal, before, after):
     """Mean over the window after the step less the mean over the window before it."""
     if before[1] > after[0]:

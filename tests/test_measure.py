@@ -327,3 +327,25 @@ def test_tone_frequency_along_the_ramp():
     assert measure.tone_frequency(1e-6, 2.44e9, 40e6, 1e-6, 2e-6) == 2.44e9
     assert measure.tone_frequency(2e-6, 2.44e9, 40e6, 1e-6, 2e-6) == pytest.approx(2.46e9)
     assert measure.tone_frequency(5e-6, 2.44e9, -40e6, 1e-6, 2e-6) == pytest.approx(2.40e9)
+
+
+# ----------------------------------------------------------------------------
+# Settled mean
+# ----------------------------------------------------------------------------
+
+def test_settled_mean_removes_an_exponential_tail():
+    time = np.linspace(0, 1e-6, 100001)
+    signal = 0.3 + 0.05 * np.exp(-time / 100e-9) + 1e-4 * np.sin(2 * math.pi * 2.44e9 * time)
+    assert measure.settled_mean(time, signal, 0.2e-6, 0.3e-6) == pytest.approx(0.3, abs=1e-5)
+
+
+def test_settled_mean_of_a_falling_tail_in_either_direction():
+    time = np.linspace(0, 1e-6, 100001)
+    for sign in (1, -1):
+        signal = 0.1 + sign * 0.02 * np.exp(-time / 150e-9)
+        assert measure.settled_mean(time, signal, 0.3e-6, 0.4e-6) == pytest.approx(0.1, abs=1e-6)
+
+
+def test_settled_mean_of_a_flat_signal():
+    time = np.linspace(0, 1e-6, 1001)
+    assert measure.settled_mean(time, np.full_like(time, 0.25), 0.2e-6, 0.5e-6) == pytest.approx(0.25)

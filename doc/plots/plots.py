@@ -1,0 +1,161 @@
+# ============================================================================
+# plots.py   datasheet curves from named sign-off and sweep runs
+# ============================================================================
+
+import argparse
+import csv
+import os
+import re
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
+from lirlock import measure  # noqa: E402
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def figures(path):
+    """name = number lines of a run's log."""
+    found = {}
+    with open(path) as handle:
+        for line in handle:
+            match = FIGURE.match(line)
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    pass
+    return found
+
+
+def columns(path):
+    rows = [line.split() for line in open(path) if line.strip()]
+    header, data = rows[0], [[float(value) for value in row] for row in rows[1:]]
+    return {name: [row[index] for row in data] for index, name in enumerate(header)}
+
+
+def save(figure, out, name):
+    path = os.path.join(out, name)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+    print(f"wrote {path}")
+
+
+# ----------------------------------------------------------------------------
+# Curves
+# ----------------------------------------------------------------------------
+
+def s11_nf(front, out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        folder = os.path.join(front, "spec", "front_sweep", corner)
+        s11 = columns(os.path.join(folder, "s11.txt"))
+        nf = columns(os.path.join(folder, "nf.txt"))
+        top.plot([f / 1e9 for f in s11["frequency"]], s11["s11_db"], color=COLOURS[corner], label=corner)
+        bottom.plot([f / 1e9 for f in nf["frequency"]], nf["nf_db"], color=COLOURS[corner], label=corner)
+    for axis, limit, label in ((top, -10, "S11 (dB)"), (bottom, 6, "NF, LNA and balun (dB)")):
+        axis.axhline(limit, color="grey", linestyle="--", linewidth=1)
+        axis.axvspan(2.40, 2.48, color="grey", alpha=0.15)
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+    top.legend(fontsize=8)
+    bottom.set_xlabel("Frequency (GHz)")
+    save(figure, out, "s11_nf.png")
+
+
+def lock_edges(path):
+    """Both -50 dBm edges per corner from the lock-edge sweep's printout."""
+    edges = {}
+    pattern = re.compile(r"^lock_edges (\w+) direction=(-?1)\.0: .*edge_mhz=(-?[\d.]+)")
+    for line in open(path):
+        match = pattern.match(line)
+        if match:
+            edges.setdefault(match.group(1), {})[int(match.group(2))] = float(match.group(3))
+    return {corner: sides[1] - sides[-1] for corner, sides in edges.items() if len(sides) == 2}
+
+
+def ber_table(run, corner):
+    with open(os.path.join(run, "spec", "ber", corner, "ber.csv")) as handle:
+        rows = list(csv.DictReader(handle))
+    return ([float(row["power_dbm"]) for row in rows], [float(row["lock_range_mhz"]) for row in rows],
+            [float(row["ber"]) for row in rows])
+
+
+def lock_range(run, edges, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        powers, spans, _ = ber_table(run, corner)
+        axis.semilogy(powers, spans, color=COLOURS[corner], label=f"{corner} model")
+        if corner in edges:
+            axis.semilogy([-50], [edges[corner]], "o", color=COLOURS[corner], label=f"{corner} transistors")
+    axis.axhline(30, color="grey", linestyle="--", linewidth=1)
+    axis.set_xlabel("Input power (dBm)")
+    axis.set_ylabel("Lock range at the input (MHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=7, ncol=2)
+    save(figure, out, "lock_range.png")
+
+
+def ber(run, out):
+    figure, axis = plt.subplots(figsize=(6, 4))
+    for corner in CORNERS:
+        powers, _, rates = ber_table(run, corner)
+        axis.semilogy(powers, rates, color=COLOURS[corner], label=corner)
+    axis.axhline(1e-3, color="grey", linestyle="--", linewidth=1)
+    axis.set_ylim(1e-6, 1)
+    axis.set_xlabel("Input power (dBm)")
+    axis.set_ylabel("BER, 1 Mb/s GFSK (model)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(fontsize=8)
+    save(figure, out, "ber.png")
+
+
+def step(run, out):
+    folder = os.path.join(run, "spec", "chain", "tt")
+    record = measure.read_record(os.path.join(folder, "record.txt"))
+    wave = measure.read_wrdata(os.path.join(folder, "wave.txt"))
+    model = figures(os.path.join(run, "spec", "model", "tt", "command.log"))
+    time = wave["time"]
+    before = measure.window_mean(time, wave["vout"], record["before_start_s"], record["before_stop_s"])
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    axis.plot(time * 1e6, wave["vout"] * 1e3, color="black", linewidth=0.6, label="transistors, extracted core")
+    axis.hlines(before * 1e3, record["before_start_s"] * 1e6, record["after_stop_s"] * 1e6,
+                color="tab:blue", linestyle=":", label="before the step")
+    if "step_model_mv" in model:
+        axis.hlines(before * 1e3 + model["step_model_mv"], record["after_start_s"] * 1e6,
+                    record["after_stop_s"] * 1e6, color="tab:red", label="model's step")
+    axis.axvline(record["step_time_s"] * 1e6, color="grey", linestyle="--", linewidth=1)
+    axis.set_xlim(0.8, time[-1] * 1e6)
+    window = (time > 0.8e-6)
+    low, high = wave["vout"][window].min() * 1e3, wave["vout"][window].max() * 1e3
+    axis.set_ylim(low - 0.2 * (high - low), high + 0.2 * (high - low))
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("OUTP - OUTN (mV)")
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    save(figure, out, "baseband_step.png")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Datasheet curves from named runs.")
+    parser.add_argument("--run", required=True, help="sign-off run folder of signoff/lirlock.toml")
+    parser.add_argument("--front", required=True, help="run folder of the front_sweep bench")
+    parser.add_argument("--edges", required=True, help="printout of make lock-edges")
+    parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
+    args = parser.parse_args()
+    s11_nf(args.front, args.out)
+    lock_range(args.run, lock_edges(args.edges), args.out)
+    ber(args.run, args.out)
+    step(args.run, args.out)
+
+
+if __name__ == "__main__":
+    main()
