@@ -20,7 +20,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - high
      - A lock range sized at 45 MHz typical falls to 26 to 28 MHz at ss_hot, because the LNA gain drops 4 dB, gm15 falls as 1/T in weak inversion and the ring current rises.
      - Lock range sized for 60 to 75 MHz at typical and at least 18 MHz each side of the code's centre at every corner. M15 is biased from iinj, a fixed fraction of itune.
-     - Row lock_range at the four corners (lock bench at -15 and +15 MHz). The lock-edge sweep that reports both edges per corner is not built yet and is listed as open.
+     - Row lock_range at the four corners (lock bench at -15 and +15 MHz). The lock-edge sweep (make lock-edges), whose edges are recorded in the README and the datasheet.
    * - R2
      - high
      - FM-to-AM gain is 3.56 A sin(theta) / L, so a 90 MHz lock range with worst-corner gains gives 0.28 mV/MHz, under the 0.3 mV/MHz limit.
@@ -50,12 +50,12 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - medium
      - The tone rectified by M15 shifts the ring's centre by 2.2 to 4.5 MHz, and one-stage injection makes the range asymmetric.
      - Each side budgeted at 18 MHz from the code's centre, with a capacitive divider at M15's gate allowed.
-     - Row lock_range tests both sides at 15 MHz. The per-corner lock-edge sweep is not built yet and is listed as open.
+     - Row lock_range tests both sides at 15 MHz. The per-corner lock-edge sweep (make lock-edges) gives both edges about the code's centre.
    * - R8
      - medium
      - The model's step had no source for A, theta or the effective injection.
      - A and the mixer phase from a transient mixer run with RF at exactly twice the LO, i_inj / I_bias from a divider lock run, theta from a core run.
-     - The mixer conversion bench gives A and its phase. The model and row model_agreement are not built yet and are listed as open.
+     - Row model_agreement at tt (bench model, whose block runs give A and the mixer phase, the ring's injection and theta), and the model's known-answer tests. The RF node was found to carry about 2 mV at twice the LO kicked back from the balun and mixer, which the mixer run now separates from the tone (design failures 8.4).
    * - R9
      - medium
      - 127 separate DAC unit devices dominate every GHz transient, and CI passes 30 minutes.
@@ -70,7 +70,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
      - low
      - An 8 MHz LSB disagreed with the range, so the model's centring error was undefined.
      - LSB of 5.5 MHz derived from the range, and the model takes the search's real error.
-     - lsb_mhz printed beside centre_error_mhz. Row sensitivity (stretch) is not built yet and is listed as open.
+     - lsb_mhz printed beside centre_error_mhz. Row sensitivity (stretch, bench ber) takes each corner's own centring error.
    * - R12
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
@@ -95,11 +95,11 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
      - high
      - The mixer's own baseband noise (0.93 uV/rtHz at 100 kHz at tt, mostly the RF pair's 21 kohm gate feeds) was about three times the signal of 1 Mb/s GFSK, at every input level, because A and the lock range both grow with the tone.
      - Baseband noise budgeted against the FM-to-AM gain (0.034 mV/MHz for each nV/rtHz, a demodulated SNR of 3.4). The mixer was reworked: the doubler's mean current is fixed by a mirror, the gate feeds are 7.7 kohm, and the pole has its own capacitor. The flat part is now about 300 nV/rtHz against about 36, and the RF pair's own flicker noise is two thirds of it. Open.
-     - Baseband bench (.noise, an estimate) at every locked corner, row baseband_noise of the project's design configuration, which stands in the open list. The model's BER (row sensitivity, stretch) is not built yet.
+     - Baseband bench (.noise, an estimate) at every locked corner, row baseband_noise of the project's design configuration, which stands in the open list. The model's BER (bench ber, row sensitivity, stretch) has a floor of about 0.32 at every input level, so the stretch row is missed.
    * - R14
      - high
      - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
-     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 2.5% over 10 samples at tt with the extracted ring (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
+     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 2.6% over 10 samples at tt with the extracted ring and the redrawn sheets (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
      - The ring mismatch run (bench/block/ring_mismatch.spice), the carry run (bench/block/ring_carry.spice), both at 10 samples at tt, and row lo_leak_mismatch, whose ten samples all find a code.
    * - R15
      - high
@@ -155,7 +155,7 @@ The changed plan was reviewed once more by hand calculation against the budgets.
      - medium
      - The search may leave a whole LSB, more than the half-range at -60 dBm.
      - The search keeps the nearer of the interpolated code and its neighbour, and the error is printed.
-     - centre_error_mhz in every whole-circuit bench.
+     - centre_error_mhz in every whole-circuit bench, and the ber bench, which sets the carrier off the lock centre by its corner's own error.
    * - R23
      - medium
      - The first cut used 171 to 245 CPU-minutes before the new benches, the extracted core and the faults.

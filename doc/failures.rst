@@ -235,3 +235,6 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 8.6 Deck parameters unseen by the control block
    A .param value cannot be read in the control language, so the mixer and ring runs read an undefined amplitude and stopped. The values that the control block needs are also given as .csparam.
+
+8.7 Step read low at the slow corners
+   Set beside the model, the chain's FM-to-AM gain at ss_hot and ss_cold came out 3.4 and 2.4 dB under the model's. The output there is still settling from start-up in the window before the step (0.14 mV left at ss_hot), because the bias settles more slowly than the filter's eight time constants allow for, so the window means read the step 15 to 18% low. The row's minimum is met either way, so the chain bench keeps its windows, and the datasheet gives the settled step of the same run beside it.

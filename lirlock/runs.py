@@ -74,6 +74,11 @@ def simulate(name, deck, values=None):
     if done.returncode != 0 or errors:
         reason = errors[0] if errors else f"exit {done.returncode}"
         raise RunError(f"{name} run: {reason} (see {folder}/run.log)")
+    return folder, figures_in(lines)
+
+
+def figures_in(lines):
+    """name = number lines of a log; other lines are left alone."""
     figures = {}
     for line in lines:
         match = FIGURE.match(line)
@@ -82,7 +87,7 @@ def simulate(name, deck, values=None):
                 figures[match.group(1)] = float(match.group(2))
             except ValueError:
                 continue
-    return folder, figures
+    return figures
 
 
 def need(figures, name, run):

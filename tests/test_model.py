@@ -234,3 +234,8 @@ def test_block_runs_need_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(runs.RunError):
         runs.setting("SIGNOFF_DIR")
+
+
+def test_figures_in_keeps_name_number_lines():
+    lines = ["nf_db = 4.0161", "Note: no compatibility mode", "pole_hz = 1.62e+06", "code = none", "x=3"]
+    assert runs.figures_in(lines) == {"nf_db": 4.0161, "pole_hz": 1.62e6, "x": 3.0}

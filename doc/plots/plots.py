@@ -9,30 +9,21 @@ import re
 import sys
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
-from lirlock import measure  # noqa: E402
+from lirlock import measure, runs  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 def figures(path):
-    """name = number lines of a run's log."""
-    found = {}
     with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line)
-            if match:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    pass
-    return found
+        return runs.figures_in(handle.read().splitlines())
 
 
 def columns(path):
@@ -74,7 +65,7 @@ def s11_nf(front, out):
 def lock_edges(path):
     """Both -50 dBm edges per corner from the lock-edge sweep's printout."""
     edges = {}
-    pattern = re.compile(r"^lock_edges (\w+) direction=(-?1)\.0: .*edge_mhz=(-?[\d.]+)")
+    pattern = re.compile(r"^lock_edges (\w+) direction=(-?1)\.0\b.*edge_mhz=(-?[\d.]+)")
     for line in open(path):
         match = pattern.match(line)
         if match:
@@ -123,19 +114,23 @@ def step(run, out):
     record = measure.read_record(os.path.join(folder, "record.txt"))
     wave = measure.read_wrdata(os.path.join(folder, "wave.txt"))
     model = figures(os.path.join(run, "spec", "model", "tt", "command.log"))
-    time = wave["time"]
-    before = measure.window_mean(time, wave["vout"], record["before_start_s"], record["before_stop_s"])
+    before = measure.window_mean(wave["time"], wave["vout"], record["before_start_s"], record["before_stop_s"])
+
+    # Mean over one LO period, so the 1.22 and 2.44 GHz ripple is left out
+    period = 2 / record["f_tone_hz"]
+    time = np.arange(wave["time"][0], wave["time"][-1], period / 64)
+    vout = np.convolve(np.interp(time, wave["time"], wave["vout"]), np.ones(64) / 64, mode="same")
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    axis.plot(time * 1e6, wave["vout"] * 1e3, color="black", linewidth=0.6, label="transistors, extracted core")
+    axis.plot(time * 1e6, vout * 1e3, color="black", linewidth=1, label="transistors, extracted core, LO-period mean")
     axis.hlines(before * 1e3, record["before_start_s"] * 1e6, record["after_stop_s"] * 1e6,
                 color="tab:blue", linestyle=":", label="before the step")
     if "step_model_mv" in model:
         axis.hlines(before * 1e3 + model["step_model_mv"], record["after_start_s"] * 1e6,
                     record["after_stop_s"] * 1e6, color="tab:red", label="model's step")
     axis.axvline(record["step_time_s"] * 1e6, color="grey", linestyle="--", linewidth=1)
-    axis.set_xlim(0.8, time[-1] * 1e6)
-    window = (time > 0.8e-6)
-    low, high = wave["vout"][window].min() * 1e3, wave["vout"][window].max() * 1e3
+    axis.set_xlim(0.8, (time[-1] - period) * 1e6)
+    window = (time > 0.8e-6) & (time < time[-1] - period)
+    low, high = vout[window].min() * 1e3, vout[window].max() * 1e3
     axis.set_ylim(low - 0.2 * (high - low), high + 0.2 * (high - low))
     axis.set_xlabel("Time (us)")
     axis.set_ylabel("OUTP - OUTN (mV)")

@@ -1,0 +1,749 @@
+==================
+Lirlock datasheet
+==================
+
+1. Description
+==============
+
+Lirlock is a 2.4 GHz GFSK demodulator front end in SKY130 for the receiver of a wearable body-area-network sensor. It turns a GFSK carrier into a baseband voltage without a PLL. A cascode LNA with off-chip gate and source coils drives an active RF balun and the injection pin of a three-stage current-starved ring. The ring is injection-locked at exactly half the input frequency by a tail device in its first stage, and its own balun drives the doubler of a single-balanced subharmonic mixer. In lock the ring's phase follows the input frequency, and the mixer, a phase detector at twice the LO, turns that phase into a differential voltage behind a passive RC low-pass at about 2 MHz. A mirror bias with a 7-bit current DAC sets every block's current and tunes the ring, and the tuning code is chosen from the ring's free-running frequency.
+
+.. code-block:: text
+
+    RFIN --Lg 12n--+                        +-----------+   rfp/rfn  +-----------------+
+                   |  +-----+  rf   +-------+ balun     |----------->| shm  RF pair    |-- RC 2 MHz --> OUTP/OUTN
+                  [ ] | lna |---+-->|                   |            |      doubler    |
+                   Ls +-----+   |   +-------------------+            +-----------------+
+                                |                                          ^ lop/lon
+                                |   +-----------+  ring   +-----------+    |
+                                +-->| ring_div  |-------->| div_balun |----+
+                             inj    +-----------+         +-----------+
+                                          ^ itune, iinj
+    IREF, CODE[6:0] ------------> bias_dac (mirrors for every block)
+
+The ring divider, its balun and the mixer form the core, which is drawn in Magic. The LNA, the RF balun and the bias DAC are delivered as schematics. Every leaf cell has an xschem schematic and symbol in xschem/, and the levels above are SPICE in netlist/.
+
+2. Pins
+=======
+
+The pins of the top level (subcircuit lirlock in netlist/lirlock.spice) are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - RFIN
+     - input
+     - RF input, through the 12 nH off-chip gate coil, matched to 50 ohm
+   * - IREF
+     - input
+     - Reference current into the chip, 20 uA
+   * - CODE[6:0]
+     - input
+     - Ring tuning code, CMOS levels, CODE[6] the MSB
+   * - OUTP, OUTN
+     - output
+     - Differential baseband output, rising with the input frequency, for a load of up to 2 pF each
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - Ground, also the return of the 0.8 nH source coil
+
+3. Operating conditions
+=======================
+
+The front end is specified over the conditions in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - Supply VDD
+     - 1.62 V
+     - 1.8 V
+     - 1.98 V
+   * - Temperature
+     - -20 C
+     - 27 C
+     - 70 C
+   * - Input frequency
+     - 2.40 GHz
+     - 2.44 GHz
+     - 2.48 GHz
+   * - Input power, 50 ohm source
+     - -80 dBm
+     - -55 dBm
+     - -40 dBm
+   * - IREF
+     -
+     - 20 uA
+     -
+   * - Load on OUTP and OUTN, each
+     - 0 pF
+     - 2 pF
+     - 2 pF
+
+4. Electrical characteristics
+=============================
+
+Every figure below comes from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+
+4.1 Schematic
+-------------
+
+The LNA, the RF balun and the bias DAC are simulated from their schematics with estimated wire loads, loaded by the extracted core. The rows taken on schematic circuits are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 12 10
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+   * - S11, worst from 2.40 to 2.48 GHz
+     - -10 dB max
+     - -19.5 dB
+     - -17.7 dB
+     - -16.4 dB
+     - -16.3 dB
+     - s11
+   * - Noise figure of LNA and balun at 2.44 GHz
+     - 6 dB max
+     - 4.02 dB
+     - 5.01 dB
+     - 3.82 dB
+     - 3.12 dB
+     - noise
+   * - LNA gain, port to rf, 2.44 GHz
+     -
+     - 19.0 dB
+     - 18.5 dB
+     - 18.7 dB
+     - 19.3 dB
+     - s11
+   * - Balun gain, differential over rf
+     -
+     - 2.63 dB
+     - 2.60 dB
+     - 2.76 dB
+     - 2.77 dB
+     - s11
+   * - Balun imbalance and phase error
+     - 1 dB, 5 degrees (budget)
+     - -0.28 dB, 2.4 deg
+     - -0.76 dB, 2.7 deg
+     - -0.71 dB, 1.7 deg
+     - 0.12 dB, 3.5 deg
+     - s11
+   * - Baseband noise at OUTP - OUTN, 100 kHz to 1 MHz (estimate, schematic mixer)
+     - 36 nV/rtHz max (project)
+     - **302**
+     - **309**
+     - **330**
+     - **282**
+     - design baseband
+
+4.2 Extracted layout
+--------------------
+
+The ring divider, its balun and the mixer are simulated as their capacitance-only extractions. The rows taken on the extracted core are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 12 10
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+   * - Lock at the code's centre -15 / +15 MHz, -50 dBm, worst 200 ns drift
+     - 0.05 cycles max
+     - 0.0004 / 0.0004
+     - 0.0011 / 0.0010
+     - 0.0008 / 0.0008
+     - 0.0001 / 0.0001
+     - lock
+   * - FM-to-AM gain after the filter, 1 MHz step at -55 dBm
+     - 0.3 mV/MHz min
+     - 0.87
+     - 0.64
+     - 0.79
+     - 0.51
+     - chain
+   * - Whole-circuit lock at -55 dBm, worst 200 ns drift
+     - 0.05 cycles max
+     - 0.0049
+     - 0.0080
+     - 0.0059
+     - 0.0023
+     - chain
+   * - Baseband step for +1 MHz, right sign (tt only)
+     - 0.3 mV min
+     - 0.87 mV
+     -
+     -
+     -
+     - chain
+   * - LO leakage at twice the LO into 50 ohm, no input
+     - -55 dBm max
+     - -92.6 dBm
+     - -96.2 dBm
+     - -96.6 dBm
+     - -93.2 dBm
+     - leak
+   * - Supply power at 1.8 V and 27 C, -55 dBm tone
+     - 12 mW max
+     - 4.57 mW
+     - 4.34 mW
+     - 4.34 mW
+     - 4.87 mW
+     - power
+   * - Free-running drift at code 64, -20 to 70 C (stretch)
+     - 3% max
+     - **5.9%**
+     - **6.3%**
+     - **6.3%**
+     - **3.2%**
+     - drift
+   * - Chosen code and centring error
+     - 5 MHz (budget)
+     - 29, 0.62 MHz
+     - 70, -1.44 MHz
+     - 100, -2.16 MHz
+     - 24, 0.27 MHz
+     - chain
+   * - Twice the free-running frequency at code 0 (project)
+     - 2.35 GHz max
+     - 2.200
+     - 2.012
+     - 1.850
+     - 2.269
+     - design span
+   * - Twice the free-running frequency at code 127 (project)
+     - 2.54 GHz min
+     - 3.141
+     - 2.682
+     - 2.554
+     - 3.267
+     - design span
+   * - Step per code near 2.44 GHz (project)
+     - 10 MHz max
+     - 7.94
+     - 5.04
+     - 5.03
+     - 8.60
+     - design span
+
+The drift row runs the ring, its balun and the DAC at a fixed code, so the DAC's own temperature slope is in it. The LO leakage was also run on ten fixed-seed mismatch samples at tt (section 9).
+
+4.3 Model
+---------
+
+The model's figures come from the command benches model and ber of the same run, whose parameters were taken from block runs at each corner (section 7). They are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 12 12 10
+
+   * - Characteristic
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
+   * - Model step against the transistors, 1 MHz at -55 dBm (tt only)
+     - 2 dB max
+     - 0.67 dB
+     -
+     -
+     -
+     - model
+   * - Model step and transistor step at tt
+     -
+     - 0.935 / 0.866 mV
+     -
+     -
+     -
+     - model
+   * - Input level for a BER of 1e-3, 1 Mb/s GFSK (stretch)
+     - -60 dBm max
+     - **none**
+     - **none**
+     - **none**
+     - **none**
+     - ber
+   * - BER at -60 / -40 dBm
+     -
+     - 0.33 / 0.32
+     - 0.32 / 0.32
+     - 0.31 / 0.32
+     - 0.40 / 0.40
+     - ber
+   * - Lock range at -50 dBm
+     -
+     - 60.8 MHz
+     - 36.4 MHz
+     - 50.5 MHz
+     - 131.2 MHz
+     - ber
+   * - FM-to-AM gain at -55 dBm, at the corner's centring error
+     - 0.3 mV/MHz min (transistor row)
+     - 0.93
+     - 0.95
+     - 1.05
+     - 0.48
+     - ber
+
+No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets. The model's FM-to-AM gain is the slope at the carrier's own offset. At tt and ff_cold it lies within 0.6 dB of the chain's figure in section 4.2, and at ss_hot and ss_cold it lies 3.4 and 2.4 dB above it. At those two corners the chain's output is still settling from start-up in the window before the step, so its window means read the step 15 to 18% low, and the settled step of the same run (0.78 and 0.90 mV) leaves 1.7 and 1.3 dB.
+
+5. Budgets
+==========
+
+5.1 Noise
+---------
+
+The noise figure of the LNA and balun is made of the shares of the output noise in the following table (noise bench, output noise at rfp - rfn, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 50 ohm source
+     - 40.5%
+     - 35.3%
+     - 38.3%
+     - 45.4%
+   * - Gate coil Lg (Q 15)
+     - 9.9%
+     - 8.7%
+     - 9.4%
+     - 11.1%
+   * - LNA input device M1
+     - 10.8%
+     - 12.6%
+     - 11.8%
+     - 8.7%
+   * - LNA cascode M2
+     - 4.0%
+     - 5.5%
+     - 4.8%
+     - 2.7%
+   * - LNA load R1
+     - 5.3%
+     - 6.0%
+     - 5.9%
+     - 4.3%
+   * - LNA gate feed R2
+     - 9.5%
+     - 7.4%
+     - 8.4%
+     - 12.1%
+   * - Balun device M1
+     - 9.8%
+     - 14.3%
+     - 11.3%
+     - 6.2%
+   * - Balun R1 and R2
+     - 6.7%
+     - 6.5%
+     - 6.5%
+     - 6.4%
+   * - Noise figure
+     - 4.02 dB
+     - 5.01 dB
+     - 3.82 dB
+     - 3.12 dB
+
+The baseband noise at OUTP - OUTN is an estimate from .noise at the operating point with the LO stopped, because ngspice has no periodic noise analysis. Its shares from 100 kHz to 1 MHz are given in the following table (baseband bench of the project's design configuration, schematic mixer).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - RF pair M5 and M6, all
+     - 74.5%
+     - 68.9%
+     - 74.6%
+     - 80.5%
+   * - of which flicker
+     - 71.2%
+     - 64.9%
+     - 72.0%
+     - 78.0%
+   * - RF pair gate feeds
+     - 24.7%
+     - 30.0%
+     - 24.3%
+     - 18.9%
+   * - Loads, filter resistors and doubler
+     - 0.2%
+     - 0.2%
+     - 0.1%
+     - 0.2%
+   * - Density
+     - 302 nV/rtHz
+     - 309 nV/rtHz
+     - 330 nV/rtHz
+     - 282 nV/rtHz
+   * - Through the low-pass, 10 kHz to 100 MHz
+     - 465 uV
+     - 473 uV
+     - 500 uV
+     - 439 uV
+
+5.2 Lock and demodulation
+-------------------------
+
+The lock range and the FM-to-AM gain are built up block by block in the following table, from the model's parameters at each corner (bench ber) beside the transistors' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Quantity
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - LNA and coil gain, source EMF to rf (AC)
+     - 4.69 (13.4 dB)
+     - 4.21 (12.5 dB)
+     - 4.42 (12.9 dB)
+     - 5.22 (14.3 dB)
+   * - Tone at rf at -55 dBm, AC / from the chain's step
+     - 5.27 / 5.10 mV
+     - 4.74 / 4.64 mV
+     - 4.97 / 4.81 mV
+     - 5.87 / 5.61 mV
+   * - Chosen code, twice the ring's free-running frequency in the ring run
+     - 29, 2425 MHz
+     - 70, 2429 MHz
+     - 100, 2426 MHz
+     - 24, 2409 MHz
+   * - Ring lock range at the -55 dBm tone, from the edges
+     - 34.0 MHz
+     - 20.4 MHz
+     - 28.2 MHz
+     - 72.8 MHz
+   * - Adler range that the centre's phase slope gives
+     - 64.8 MHz
+     - 36.0 MHz
+     - 53.1 MHz
+     - 140.5 MHz
+   * - Compression of the locked phase
+     - 1.91
+     - 1.77
+     - 1.88
+     - 1.93
+   * - Lock range at -50 dBm, model / transistors swept
+     - 60.8 / 64.2 MHz
+     - 36.4 / 40.5 MHz
+     - 50.5 / 53.8 MHz
+     - 131.2 / **136.0** MHz
+   * - Mixer amplitude A per volt of tone at rf
+     - 2.91
+     - 1.80
+     - 2.77
+     - 3.27
+   * - Kickback of the balun and mixer onto rf at twice the LO (mixer run)
+     - 2.09 mV
+     - 1.42 mV
+     - 1.72 mV
+     - 2.18 mV
+   * - theta at the lock centre
+     - 261 deg
+     - 268 deg
+     - 261 deg
+     - 242 deg
+   * - FM-to-AM gain at -55 dBm, model / transistors
+     - 0.93 / 0.87
+     - 0.95 / 0.64
+     - 1.05 / 0.79
+     - 0.48 / 0.51
+   * - Baseband noise through the low-pass (estimate, extracted mixer) and pole
+     - 470 uV, 1.62 MHz
+     - 469 uV, 1.51 MHz
+     - 497 uV, 1.55 MHz
+     - 453 uV, 1.87 MHz
+
+The model's lock ranges lie 3.3 to 4.8 MHz under the swept ones, which read each edge about 2 MHz late. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the compression set the FM-to-AM gain together with A and theta.
+
+5.3 Power
+---------
+
+The supply power of each block at 1.8 V and 27 C with a -55 dBm tone at code 64 is given in the following table (power bench, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 12 12 12
+
+   * - Block
+     - Budget
+     - tt
+     - ss
+     - ff
+     - Source
+   * - lna
+     - 2.2 mW
+     - 2.04 mW
+     - 1.93 mW
+     - 2.21 mW
+     - schematic
+   * - balun
+     - 1.1 mW
+     - 1.03 mW
+     - 0.99 mW
+     - 1.07 mW
+     - schematic
+   * - shm
+     - 1.1 mW
+     - 0.29 mW
+     - 0.27 mW
+     - 0.30 mW
+     - extracted
+   * - ring_div
+     - 0.4 mW
+     - 0.39 mW
+     - 0.37 mW
+     - 0.41 mW
+     - extracted
+   * - div_balun
+     - 0.9 mW
+     - 0.38 mW
+     - 0.33 mW
+     - 0.43 mW
+     - extracted
+   * - bias_dac
+     - 0.3 mW
+     - 0.44 mW
+     - 0.45 mW
+     - 0.44 mW
+     - schematic
+   * - Total
+     - 6.1 mW (12 mW limit)
+     - 4.57 mW
+     - 4.34 mW
+     - 4.87 mW
+     -
+
+The bias DAC is over its share because the DAC was re-centred for the extracted ring, and the mixer runs at a quarter of its share.
+
+6. Area
+=======
+
+The drawn cells and their own rows, each with zero DRC errors and an LVS match in the run above, are given in the following table. The LNA, RF balun and bias DAC are not drawn, so the area of the whole is the core's alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 16 46
+
+   * - Cell
+     - Area
+     - Extracted wiring
+     - Own row on the extraction, worst corner
+   * - ring_div
+     - 1,040 um2
+     - 106 fF
+     - Twice the free-running frequency at fixed currents, 1804 MHz at ss_hot (1750 to 3100 MHz)
+   * - shm
+     - 10,886 um2
+     - 690 fF
+     - Filter pole at 2 pF, 1.58 MHz at ss_hot (1.5 to 2.5 MHz)
+   * - div_balun
+     - 155 um2
+     - 9.4 fF
+     - LO swing, 1085 mV at ss_hot (870 mV min)
+   * - Core (sum)
+     - 12,080 um2
+     -
+     -
+
+7. Model
+========
+
+The chain model (lirlock/model.py) predicts the lock range, the baseband step and the BER from parameters that the command benches model and ber take from block runs at the same corner, on the netlists that sign-off gives them (lirlock/runs.py). The runs and what each gives are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Run
+     - Circuit and stimulus
+     - Parameters
+   * - front
+     - Whole circuit at its operating point, AC and .noise at 2.44 GHz
+     - Gain and phase from the source EMF to rf, noise figure of LNA and balun
+   * - baseband
+     - Whole circuit, .noise at OUTP - OUTN with the LO stopped (estimate), AC of a differential test current
+     - Mixer noise through the low-pass from 10 kHz to 100 MHz, low-pass pole
+   * - ring
+     - ring_div, div_balun and bias_dac at the chosen code, the tone at rf's level on the injection pin
+     - Free-running frequency, locked phase at the centre and 8 MHz either side, both lock edges under 200 MHz/us ramps, the ring node's levels and edges
+   * - mixer
+     - balun, div_balun and shm, the LO from a copy of the ring node, RF at exactly twice the LO at three phases
+     - Phase-detector amplitude A per volt of tone at rf, RF phase of peak output
+   * - chain or core
+     - Whole circuit with the code search, then a -55 dBm tone at the code's centre
+     - Code, centring error, phase of the tone at the LO's edges (theta)
+
+The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The ring's locked phase does not follow a sine characteristic. Its slope at the centre is that of a sine with a range about 1.9 times the edges', because the tail injection acts only near the first stage's falling edge, so the model divides Adler's locked phase by that measured ratio. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi.
+
+The BER is computed for 1 Mb/s GFSK with BT 0.5 and h 0.5 over PRBS7 data. The ring's phase follows its locked phase through a first-order lag at its tracking corner, the output passes the measured pole, and each bit is sampled at its centre, delayed by both lags, against the mean of the samples. The noise at the sampler is the mixer's baseband noise (an estimate) plus the input noise carried through the lock, whose phase part is high-passed at the tracking corner. The carrier sits at 2.44 GHz, so it lies off the lock centre by the centring error that the corner's own code search leaves, and a deviation that leaves the lock range counts as a BER of 0.5.
+
+8. Crossings and lock edges
+===========================
+
+Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI, commit 186cee4, whose circuits are those of the sign-off run). The results are given in the following table, failures included.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Block and bench
+     - Result over the sixteen crossings
+     - Misses
+   * - LNA and RF balun, s11 and noise (schematic)
+     - S11 -13.3 dB or better, NF 2.83 to 5.78 dB
+     - None against the specification. NF over the 5 dB budget at ss_hot_low (5.13), ss_hot_low_x (5.78) and ff_hot_low (5.11)
+   * - Mixer, filter pole at 0 and 2 pF (schematic)
+     - 1.53 to 2.45 MHz
+     - None
+   * - Ring, DAC and LO balun, span (extracted)
+     - Code 0 at 1.85 to 2.46 GHz, code 127 at 2.55 to 3.39 GHz, LSB 9.0 MHz or less
+     - **Code 0 over 2.35 GHz at ff_hot_low and ff_hot_low_x (2.461), ff_hot_high_x (2.385) and ff_hot_high (2.365)**, so no code centres the ring at the first two
+
+The -50 dBm lock range of the whole circuit was swept about each corner's code (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late). The tt, ss_hot and ss_cold sweeps ran on commit 4a307c2 and the ff_cold sweep on commit 186cee4, both with the sign-off run's circuits. The edges are given in the following table beside the model's range at -50 dBm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 18 18 16
+
+   * - Corner
+     - Lower edge
+     - Upper edge
+     - Range, transistors
+     - Range, model
+     - Budget
+   * - tt
+     - -31.8 MHz
+     - +32.4 MHz
+     - 64.2 MHz
+     - 60.8 MHz
+     - 65 to 75 MHz
+   * - ss_hot
+     - -20.2 MHz
+     - +20.4 MHz
+     - 40.5 MHz
+     - 36.4 MHz
+     - 36 to 90 MHz, 18 MHz a side
+   * - ss_cold
+     - -27.0 MHz
+     - +26.7 MHz
+     - 53.8 MHz
+     - 50.5 MHz
+     - 36 to 90 MHz, 18 MHz a side
+   * - ff_cold
+     - **-68.9 MHz**
+     - **+67.1 MHz**
+     - **136.0 MHz**
+     - 131.2 MHz
+     - 36 to 90 MHz, 18 MHz a side
+
+9. Mismatch
+===========
+
+The LO leakage row was run on ten fixed-seed mismatch samples at tt with the extracted core. Every sample found a centring code, and the results are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Result
+     - Limit
+   * - LO leakage into 50 ohm
+     - -92.03 to -94.03 dBm
+     - -55 dBm max
+   * - Centring error
+     - -3.91 to 3.46 MHz
+     - 5 MHz (budget)
+   * - Chosen code
+     - 9 to 47
+     - 1 to 126
+   * - Twice the free-running frequency at code 64, sigma of 10 samples (ring_mismatch block run of bench/block/ring.toml, outside CI, extracted ring, the circuits of the sign-off run)
+     - **2.6%**
+     - 1.3% (budget)
+
+10. Curves
+==========
+
+The curves are made by doc/plots/plots.py (`make plots`) from the sign-off run above, a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners, and the lock-edge printout. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
+
+.. figure:: plots/s11_nf.png
+
+   S11 and noise figure of LNA and balun against frequency (schematic).
+
+.. figure:: plots/lock_range.png
+
+   Lock range against input power, the model's curve with the transistors' swept points at -50 dBm.
+
+.. figure:: plots/baseband_step.png
+
+   OUTP - OUTN of the whole circuit at tt for a +1 MHz step at -55 dBm (extracted core), with the model's step.
+
+.. figure:: plots/ber.png
+
+   BER of 1 Mb/s GFSK against input power (model, with the mixer's noise an estimate).
+
+.. figure:: plots/ring_div.png
+
+   ring_div layout.
+
+.. figure:: plots/shm.png
+
+   shm layout.
+
+.. figure:: plots/div_balun.png
+
+   div_balun layout.
+
+11. Open items
+==============
+
+The following items are not met. All but the last stand in signoff/pending, which CI prints, with their best figures. The stretch rows of the last item gate nothing, and sign-off prints them at every run.
+
+- The baseband noise is 282 to 330 nV/rtHz (estimate) against a budget of 36, so the demodulated SNR is about 0.45 and the model's BER has a floor of 0.3 to 0.4 at every input level. The RF pair's flicker noise is two thirds of it, and three recorded reworks of the mixer left it over ten times the budget. A change of mixer architecture is needed.
+- Code 0 puts twice the free-running frequency at 2.461 GHz at the crossings ff_hot_low and ff_hot_low_x and at 2.385 and 2.365 GHz at ff_hot_high_x and ff_hot_high, above the project's 2.35 GHz, so at the first two no code centres the ring. The four locked corners are met.
+- The -50 dBm lock range is 136.0 MHz at ff_cold against the budget's ceiling of 90 MHz, and 64.2 MHz at tt against 65 to 75, because nothing holds the LNA gain or the injection device's gm against temperature.
+- The sigma of the ring frequency at code 64 under mismatch is 2.6% against a budget of 1.3%, although every sample finds a centring code.
+- The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
+- The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
+- The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
+- The clean-clone CI run takes 45 min 39 s against the aim of 30 minutes, since the model's benches were added.
+- Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.

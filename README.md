@@ -17,39 +17,24 @@ Lirlock is a 2.4 GHz injection-locked GFSK demodulator front end in SKY130, for 
 
 ## 1. Results
 
-The figures below come from the sign-off run of commit 186cee4 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it). The whole core is drawn: the ring divider (ring_div), the LO balun (div_balun) and the mixer (shm) are simulated as their capacitance-only extractions in every whole-circuit bench. The LNA, the RF balun and the bias stay schematic by design.
+The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner.
 
-The specification's rows are given in the following table, worst value over the runs at each corner.
+| Row | Specification | Worst figure | Corner | Source |
+| --- | --- | --- | --- | --- |
+| S11, 2.40 to 2.48 GHz | at most -10 dB | -16.3 dB | ff_cold | schematic |
+| Noise figure, LNA and balun | at most 6 dB | 5.01 dB | ss_hot | schematic |
+| Lock at the code's centre +-15 MHz, -50 dBm | at most 0.05 cycles of drift | 0.0011 | ss_hot | extracted core |
+| FM-to-AM gain, -55 dBm | at least 0.3 mV/MHz | 0.51 mV/MHz | ff_cold | extracted core |
+| Whole-circuit lock at -55 dBm | at most 0.05 cycles of drift | 0.0080 | ss_hot | extracted core |
+| Baseband step for +1 MHz, right sign | at least 0.3 mV | 0.87 mV | tt only | extracted core |
+| LO leakage into 50 ohm | at most -55 dBm | -92.6 dBm | tt | extracted core |
+| LO leakage, 10 mismatch samples | at most -55 dBm | -92.03 dBm | tt | extracted core |
+| Power at 1.8 V and 27 C | at most 12 mW | 4.87 mW | ff_cold | extracted core |
+| Model step against the transistors | at most 2 dB | 0.67 dB | tt only | model |
+| Drift at a fixed code, -20 to 70 C (stretch) | at most 3% | **6.3% (missed)** | ss_hot, ss_cold | extracted core |
+| Sensitivity for a BER of 1e-3 (stretch) | at most -60 dBm | **none from -80 to -40 dBm (missed)** | every corner | model |
 
-| Row | Specification | tt | ss_hot | ss_cold | ff_cold | Source |
-| --- | --- | --- | --- | --- | --- | --- |
-| S11, worst 2.40 to 2.48 GHz | at most -10 dB | -19.5 dB | -17.7 dB | -16.4 dB | -16.3 dB | schematic |
-| Noise figure, LNA and balun | at most 6 dB | 4.02 dB | 5.01 dB | 3.82 dB | 3.12 dB | schematic |
-| Lock at -15 / +15 MHz, -50 dBm (drift) | at most 0.05 cycles | 0.0004 / 0.0004 | 0.0011 / 0.0010 | 0.0008 / 0.0008 | 0.0001 / 0.0001 | extracted core |
-| FM-to-AM gain, -55 dBm | at least 0.3 mV/MHz | 0.87 | 0.64 | 0.79 | 0.51 | extracted core |
-| Whole-circuit lock, -55 dBm (drift) | at most 0.05 cycles | 0.0049 | 0.0080 | 0.0059 | 0.0023 | extracted core |
-| Baseband step for +1 MHz (tt only) | at least 0.3 mV | 0.87 mV | | | | extracted core |
-| LO leakage into 50 ohm | at most -55 dBm | -92.6 dBm | -96.2 dBm | -96.6 dBm | -93.2 dBm | extracted core |
-| LO leakage, 10 mismatch samples at tt | at most -55 dBm | -91.96 to -93.72 dBm, every sample centred | | | | extracted core |
-| Power at 1.8 V and 27 C | at most 12 mW | 4.57 mW | 4.34 mW | 4.34 mW | 4.87 mW | extracted core |
-| Drift over -20 to 70 C at code 64 (stretch) | at most 3% | **5.9% (missed)** | **6.3% (missed)** | **6.3% (missed)** | **3.2% (missed)** | schematic bias, extracted core |
-| Model step against transistors | at most 2 dB | not built | | | | model |
-| Sensitivity for 1e-3 BER (stretch) | at most -60 dBm | not built | | | | model |
-
-The code search centred the ring at every corner, with a centring error of 0.62, -1.44, -2.16 and 0.27 MHz at tt, ss_hot, ss_cold and ff_cold, and of -4.06 to 3.04 MHz over the ten mismatch samples (budget 5 MHz). The verdict of that run is SIGNOFF OPEN for the whole circuit and the project's design rows, and SIGNOFF PASS for each drawn cell. Every row that is missed or not built stands in signoff/pending with its reason, and CI prints that list. Of the specification's rows, only the model's agreement is open, because the model is not built yet, and the drift (a stretch row) is missed.
-
-The FM-to-AM gain fell from 1.25 to 1.75 mV/MHz to 0.51 to 0.87 mV/MHz when the lock range was widened for the slow corners, because the gain falls as the range grows. It still meets the row, but it lies under the 1.2 mV/MHz that the demodulation budget assumes, and the baseband noise is far over its own budget, so the demodulated SNR is short at every corner.
-
-The project's own rows (signoff/design.toml) hold the tuning span at the locked corners and at the crossings nearest 2.44 GHz, and the baseband noise budget, as the following table shows.
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Crossings | Source |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| Twice the free-running frequency at code 0 | at most 2.35 GHz | 2.200 | 2.012 | 1.850 | 2.269 | ff_hot_low **2.461 (missed)**, ff_hot_high_x **2.385 (missed)** | extracted ring and LO balun |
-| Twice the free-running frequency at code 127 | at least 2.54 GHz | 3.141 | 2.682 | 2.554 | 3.267 | ss_cold_low_x 2.558, ss_hot_low_x 2.685 | extracted ring and LO balun |
-| Step per code near 2.44 GHz | at most 10 MHz | 7.94 | 5.04 | 5.03 | 8.60 | ff_hot_high 8.98 | extracted ring and LO balun |
-| Baseband noise, 100 kHz to 1 MHz (estimate) | at most 36 nV/rtHz | **302 (missed)** | **309 (missed)** | **330 (missed)** | **282 (missed)** | | schematic mixer |
-
-The baseband estimate still uses the mixer's schematic, because its per-device noise shares name the schematic's devices.
+That run ended SIGNOFF PASS for the whole circuit (signoff/lirlock.toml, every binding row met at every corner and both planted circuit faults caught) and for each drawn cell, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml), whose baseband noise and span at two crossings stand in signoff/pending. CI prints that list, which holds every item still missed, each with its best figure and the attempts made.
 
 ## 2. Drawn cells
 
@@ -66,7 +51,26 @@ The three ring stages stand in equal columns with the loop on three metal2 track
 
 The ring nodes carry about 6 fF of wiring each, twice the schematic's estimate, so the drawn ring runs 4.6 to 12.4% slower than its schematic with estimated wire loads, and 23 to 26% slower than its bare devices (Lirlock design failures, section 7.8). The DAC was re-centred on the extracted ring.
 
-## 3. Crossings and lock edges
+## 3. Schematics and symbols
+
+Every leaf cell is an xschem sheet drawn with its devices placed by function and wired along the signal path, the loops and the local bias, with labels only for ports, supplies, nets that cross the sheet and the internal nets that the benches probe. Each cell also has a symbol (xschem/NAME.sym) whose pins follow the subcircuit's port order, so a user can place it in a sheet of their own. The sheets were redrawn from earlier grid sheets that had a label on every pin and no wire. The netlists that xschem writes from the drawn sheets were compared with those of the grid sheets (commit 4477bd7) after joining continuation lines, dropping comment lines and sorting, and they are identical for all six cells. LVS of the three drawn cells still matches, and each symbol, placed in a scratch sheet and netlisted, lists its nets in the subcircuit's order. The devices of ring_div and bias_dac are written in another order than before, and ngspice draws mismatch in device order, so the ten fixed-seed mismatch samples now fall differently from those of earlier runs (-92.03 to -94.03 dBm of leakage against -91.96 to -93.72 before).
+
+## 4. Model
+
+The chain model (lirlock/model.py) takes Adler's lock range, the block gains, the noise figure and the mixer's baseband noise (an estimate) from block runs at the same corner, made by the command benches model and ber through the netlists that sign-off gives them (lirlock/runs.py, bench/model/). Its method is described in section 7 of the datasheet. At tt its baseband step for a 1 MHz step at -55 dBm is 0.935 mV against the transistors' 0.866 mV from a whole-circuit run inside the same bench, an error of 0.67 dB (row model_agreement, at most 2 dB).
+
+The model's -50 dBm lock range is compared with the swept edges of the whole circuit in the following table (ber bench of the run above, and `make lock-edges` as in section 5).
+
+| Corner | Model | Transistors, swept | Difference |
+| --- | --- | --- | --- |
+| tt | 60.8 MHz | 64.2 MHz | -3.4 MHz |
+| ss_hot | 36.4 MHz | 40.5 MHz | -4.1 MHz |
+| ss_cold | 50.5 MHz | 53.8 MHz | -3.3 MHz |
+| ff_cold | 131.2 MHz | 136.0 MHz | -4.8 MHz |
+
+The swept edges read about 2 MHz late each, so the transistors' ranges are about 4 MHz wide of the static range. The demodulated BER has a floor of 0.30 to 0.40 at every input level, because the mixer's baseband noise (about 470 uV rms through the low-pass) is over twice the 0.2 mV that a 250 kHz deviation gives, and both the gain and the lock range grow with the tone. The stretch row sensitivity is therefore missed at every corner, and the bench prints its figure as infinite.
+
+## 5. Crossings and lock edges
 
 Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI, on commit 186cee4). The results, failures included, are summarised in the following table.
 
@@ -87,7 +91,7 @@ A swept-tone run of the whole circuit (`make lock-edges`, bench/lock_edges.spice
 
 At ff_cold the divider held lock to the end of a sweep started 10 MHz out, so that corner is swept from 50 MHz out. Every locked corner holds 18 MHz or more on each side, and rows lock_range and fm_gain are met there, but the range at ff_cold is over the 90 MHz ceiling and the range at tt is just under 65 MHz. The higher LNA gain and the cold temperature both widen the range at ff_cold (gm15 rises as 1/T in weak inversion), and nothing in the design holds either of them yet.
 
-## 4. Use
+## 6. Use
 
 The design builds and runs from the repository's root.
 
@@ -97,23 +101,26 @@ The design builds and runs from the repository's root.
 | `make test` | What CI runs: pytest, then `signoff run` whole on each configuration in signoff/, then the open items of signoff/pending |
 | `make crossings` | Each block's shortest bench at the sixteen crossings |
 | `make lock-edges` | Both edges of the -50 dBm lock range at each locked corner |
+| `make plots RUN=DIR` | The datasheet's curves from the sign-off run in DIR (build/signoff/lirlock by default), a front-end sweep and the lock-edge printout |
 
-The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy and pytest (pinned in requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
+The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy, pytest and matplotlib (pinned in requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
-## 5. Run time
+## 7. Run time
 
-The CI run of commit 186cee4 took 25 min 26 s (1526 s) of wall time on 8 cores, within the 30 minutes that CI aims at. Its benches ran for about 190 CPU-minutes in all. Two later clean-clone runs of commits with the same circuits took 27 min 29 s (38ac4af) and 30 min 10 s (3aee055), so the run sits at the 30-minute aim and one run missed it by 10 s. The lock runs (about 10 minutes each, eight of them) set most of the length. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit e3eb0d2 took 45 min 39 s (2739 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 284 CPU-minutes. Other simulations shared the machine for part of that run, so the chain and lock runs took 15 to 30% longer than in the earlier quiet runs. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 15 minutes to the end of the run. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
-| chain | 11.6 to 12.2 min | 4 |
-| lock (one offset) | 9.6 to 10.0 min | 8 |
-| leak | 3.2 to 3.9 min | 4 and 10 samples |
-| power | 105 to 116 s | 4 |
-| drift | 52 to 56 s | 4 |
-| span | 28 to 33 s | 9 |
+| model (command: chain run, ring, mixer, front and baseband runs) | 16.5 min | 1 |
+| chain | 14.0 to 14.7 min | 4 |
+| lock (one offset) | 12.1 to 12.9 min | 8 |
+| ber (command: core run with its search, ring, mixer, front and baseband runs) | 9.3 to 10.0 min | 4 |
+| leak | 3.9 to 4.7 min | 4 and 10 samples |
+| power | 2.2 to 2.3 min | 4 |
+| drift | 1.1 min | 4 |
+| span | about 30 s | 9 |
 | ring_div's own row | 3 to 4 s | 3 |
-| s11, noise, baseband, shm and div_balun rows | about 1 s | 4 or 3 each |
+| s11, noise, baseband, shm and div_balun rows, planted faults | a few seconds each | 4 or 3 each |
 | lock_edges (outside CI) | about 16 min | |
 
-The code search runs in one transient that is paused at each code, has its code pins moved and is resumed, and every deck saves only its plotted vectors after its own reset, so a run holds 0.15 to 0.33 GB (Lirlock design failures, sections 6.7 and 6.8).
+The code search runs in one transient that is paused at each code, has its code pins moved and is resumed, and every deck saves only its plotted vectors after its own reset, so a run holds 0.15 to 0.33 GB (Lirlock design failures, sections 6.7 and 6.8). The model's ring and mixer runs use an 8 ps step, twice the chain's, and the mixer run extrapolates each window's settled value, which halves its length (design failures 8.3).
