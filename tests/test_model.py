@@ -239,3 +239,45 @@ def test_block_runs_need_signoff(monkeypatch):
 def test_figures_in_keeps_name_number_lines():
     lines = ["nf_db = 4.0161", "Note: no compatibility mode", "pole_hz = 1.62e+06", "code = none", "x=3"]
     assert runs.figures_in(lines) == {"nf_db": 4.0161, "pole_hz": 1.62e6, "x": 3.0}
+
+
+# ----------------------------------------------------------------------------
+# Swept lock edges and the ring's shape
+# ----------------------------------------------------------------------------
+
+def test_slow_sweep_reads_the_static_edge():
+    reading = model.sweep_reading(20e6, 40e6, 1e12)
+    assert 20e6 <= reading < 20.5e6
+
+
+def test_faster_sweep_reads_later():
+    slow = model.sweep_reading(17e6, 65e6, 50e12)
+    fast = model.sweep_reading(17e6, 65e6, 200e12)
+    assert 17e6 < slow < fast
+
+
+def test_half_range_from_reading_inverts_the_sweep():
+    reading = model.sweep_reading(17e6, 65e6, 200e12)
+    assert model.half_range_from_reading(reading, 65e6, 200e12) == pytest.approx(17e6, rel=1e-3)
+
+
+def test_ring_shape_of_a_trapezoid():
+    period, rise, fall, duty = 820e-12, 300e-12, 250e-12, 0.53
+    time = np.arange(0, 40 * period, 1e-12)
+    phase = np.mod(time, period)
+    high_end = rise / 2 + duty * period - fall / 2
+    wave = np.interp(phase, [0, rise, high_end, high_end + fall, period], [0.0, 1.8, 1.8, 0.0, 0.0])
+    shape = runs.ring_shape(time, wave, 5 * period, 35 * period)
+    assert shape["low"] == pytest.approx(0.0, abs=1e-6)
+    assert shape["high"] == pytest.approx(1.8, rel=1e-6)
+    assert shape["rise"] == pytest.approx(rise, rel=0.01)
+    assert shape["fall"] == pytest.approx(fall, rel=0.01)
+    assert shape["duty"] == pytest.approx(duty, rel=0.01)
+
+
+def test_tone_phase_at_lo_adds_the_front_ends_lag():
+    f_tone = 2.44e9
+    time = np.linspace(0, 60e-9, 60001)
+    lo = np.sin(2 * math.pi * f_tone / 2 * time)
+    assert runs.tone_phase_at_lo(time, lo, f_tone, 10e-9, 50e-9, 30.0) == pytest.approx(30.0, abs=0.05)
+    assert runs.tone_phase_at_lo(time, -lo, f_tone, 10e-9, 50e-9, 30.0) == pytest.approx(30.0, abs=0.05)

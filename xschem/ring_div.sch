@@ -15,8 +15,8 @@ C {devices/iopin.sym} -20 -320 0 1 {name=p5 lab=vdd}
 C {devices/iopin.sym} -20 160 0 1 {name=p6 lab=vss}
 T {Stage 1 (M17, M12, M9, M4) carries M15 and drives n1.
 Each ring node carries about 16 fF of gates and junctions.
-The tap is n3, the input of stage 1. Each tap moves theta by
-120 degrees at twice the LO, and n3 gives a rising step.} -300 -540 0 0 0.2 0.2 {}
+The tap is the third node (ring), the input of stage 1. Each tap moves theta by
+120 degrees at twice the LO, and this tap gives a rising step.} -300 -540 0 0 0.2 0.2 {}
 T {W 2u L 0.25u: itune diode, same L as the starving devices,
 so the ratios hold at every corner} -300 90 0 0 0.2 0.2 {}
 T {W 2u L 0.25u: copies itune into M3} 300 40 0 0 0.2 0.2 {}
@@ -33,10 +33,10 @@ T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 2480 -260 0 0 0.2
 T {W 4u: gate load of the previous node} 2480 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 2480 -60 0 0 0.2 0.2 {}
 T {W 9u L 0.25u nf 4: 4.5 x itune, makes up for the weak stage 1} 2480 40 0 0 0.2 0.2 {}
-T {W 22u L 0.25u nf 4: 5.5 x itune, so n3 reaches the rail with the balun on it} 3120 -260 0 0 0.2 0.2 {}
+T {W 22u L 0.25u nf 4: 5.5 x itune, so ring reaches the rail with the balun on it} 3120 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 3120 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 3120 -60 0 0 0.2 0.2 {}
-T {W 10u L 0.25u nf 4: 5 x itune, n3 also carries the LO balun} 3120 40 0 0 0.2 0.2 {}
+T {W 10u L 0.25u nf 4: 5 x itune, ring also carries the LO balun} 3120 40 0 0 0.2 0.2 {}
 T {W 16u L 0.25u nf 2: 4 x iinj,
 nearly all of the stage 1 fall} 1560 100 0 0 0.2 0.2 {}
 T {W 1u L 0.5u: gate capacitance, node near 16 fF} 2060 -400 0 0 0.2 0.2 {}
