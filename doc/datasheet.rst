@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The same run of commit c5f5f44 gave every one of them again, to the printed digit. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
@@ -745,5 +745,5 @@ The following items are not met. All but the last stand in signoff/pending, whic
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
 - The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
-- The clean-clone CI run takes 45 min 39 s against the aim of 30 minutes, since the model's benches were added.
+- The clean-clone CI run takes 39 min 46 s against the aim of 30 minutes, since the model's benches were added.
 - Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.

@@ -107,17 +107,17 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy, pyte
 
 ## 7. Run time
 
-The CI run of commit e3eb0d2 took 45 min 39 s (2739 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 284 CPU-minutes. Other simulations shared the machine for part of that run, so the chain and lock runs took 15 to 30% longer than in the earlier quiet runs. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 15 minutes to the end of the run. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit c5f5f44, in a clean clone with nothing else on the machine, took 39 min 46 s (2386 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 244 CPU-minutes. It gave every figure of the run of commit e3eb0d2 that the tables quote, to the printed digit. That earlier run took 45 min 39 s, because other simulations shared the machine for part of it. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 10 to 15 minutes to the end of the run. The time of each bench in the run of commit c5f5f44, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
-| model (command: chain run, ring, mixer, front and baseband runs) | 16.5 min | 1 |
-| chain | 14.0 to 14.7 min | 4 |
-| lock (one offset) | 12.1 to 12.9 min | 8 |
-| ber (command: core run with its search, ring, mixer, front and baseband runs) | 9.3 to 10.0 min | 4 |
-| leak | 3.9 to 4.7 min | 4 and 10 samples |
-| power | 2.2 to 2.3 min | 4 |
-| drift | 1.1 min | 4 |
+| model (command: chain run, ring, mixer, front and baseband runs) | 15.1 min | 1 |
+| chain | 12.3 to 12.9 min | 4 |
+| lock (one offset) | 9.7 to 10.5 min | 8 |
+| ber (command: core run with its search, ring, mixer, front and baseband runs) | 8.1 to 8.6 min | 4 |
+| leak | 3.3 to 4.1 min | 4 and 10 samples |
+| power | 2.0 to 2.1 min | 4 |
+| drift | 1.1 to 1.3 min | 4 |
 | span | about 30 s | 9 |
 | ring_div's own row | 3 to 4 s | 3 |
 | s11, noise, baseband, shm and div_balun rows, planted faults | a few seconds each | 4 or 3 each |
