@@ -51,6 +51,7 @@ def centring(record):
     emit("code", field(record, "code"))
     emit("centre_error_mhz", error / 1e6)
     emit("lsb_mhz", measure.lsb_hz(field(record, "f2_code0_hz"), field(record, "f2_code127_hz")) / 1e6)
+    return error
 
 
 def tone_of(record):

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from lirlock import measure, model
+from lirlock import measure, model, post
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -146,8 +146,8 @@ def tone_phase_at_lo(time, lo, f_tone, start, stop, lag_deg):
     """Phase at rf of the source's tone, at the LO's rising crossings.
 
     The source is sin(2 pi f_tone t) before any step, and the front end shifts it
-    by lag_deg. The ring's own kickback onto rf is locked to the LO, so it is read
-    from the source and the AC run rather than from rf itself.
+    by lag_deg. The balun and mixer kick the LO back onto rf, locked to the LO, so
+    the tone's phase is read from the source and the AC run rather than from rf.
     """
     source = np.sin(2 * math.pi * f_tone * time)
     phase, _ = rf_phase_at_lo(time, lo, source, f_tone, start, stop)
@@ -302,11 +302,6 @@ def adler_fit(phases, offset_hz):
     return 4 * offset_hz / spread
 
 
-def centring(record):
-    return measure.check_centring(record["code"], record["f2_code_hz"], record["f2_code0_hz"],
-                                  record["f2_code127_hz"], record["target_hz"])
-
-
 # ----------------------------------------------------------------------------
 # Command benches
 # ----------------------------------------------------------------------------
@@ -344,17 +339,13 @@ def parameters_from(core, code):
 def model_bench():
     """Transistor step from the whole circuit against the model's, at the same corner."""
     folder, _ = simulate("chain", "bench/chain.spice")
-    record = measure.read_record(os.path.join(folder, "record.txt"))
-    wave = measure.read_wrdata(os.path.join(folder, "wave.txt"))
-    for column in ("lo", "rf", "vout"):
+    record, wave = post.load(folder)
+    for column in ("rf", "vout"):
         if column not in wave:
             raise RunError(f"chain wave has no column {column}")
     time = wave["time"]
-    error_hz = centring(record)
-    tone = lambda at: measure.tone_cycles(at, record["f_tone_hz"], record["step_hz"],
-                                          record["step_time_s"], record["ramp_s"])
-    late = time >= time[-1] - measure.DRIFT_SPAN_S
-    drift = measure.drift_cycles(time, wave["lo"] - wave["lo"][late].mean(), tone)
+    post.centring(record)
+    drift = measure.drift_cycles(time, wave["lo"], post.tone_of(record))
     if drift > 0.05:
         raise RunError(f"the whole circuit drifts {drift:.3f} cycles, so it has no step to compare")
     before = (record["before_start_s"], record["before_stop_s"])
@@ -363,8 +354,6 @@ def model_bench():
     core = {"edges": (time, wave["lo"], record["f_tone_hz"], *before), "core_offset_hz": 0.0, "core_dbm": STEP_DBM}
     parameters = parameters_from(core, int(record["code"]))
     predicted = model.step(parameters, STEP_DBM, record["step_hz"])
-    emit("code", record["code"])
-    emit("centre_error_mhz", error_hz / 1e6)
     emit("chain_drift_cycles", drift)
     emit("step_transistor_mv", transistor * 1e3)
     emit("step_model_mv", predicted * 1e3)
@@ -374,9 +363,8 @@ def model_bench():
 def ber_bench():
     """Lock range and BER against input power at the search's own centring error."""
     folder, _ = simulate("core", "bench/model/core.spice")
-    record = measure.read_record(os.path.join(folder, "record.txt"))
-    wave = measure.read_wrdata(os.path.join(folder, "wave.txt"))
-    error_hz = centring(record)
+    record, wave = post.load(folder)
+    error_hz = post.centring(record)
     core = {"edges": (wave["time"], wave["lo"], record["f_tone_hz"], record["window_start_s"],
                       record["window_stop_s"]), "core_offset_hz": 0.0, "core_dbm": record["power_dbm"]}
     parameters = parameters_from(core, int(record["code"]))
@@ -392,8 +380,6 @@ def ber_bench():
             handle.write(f"{power:.1f},{span / 1e6:.4f},{ber:.6e}\n")
     powers = [row[0] for row in rows]
     rates = [row[2] for row in rows]
-    emit("code", record["code"])
-    emit("centre_error_mhz", error_hz / 1e6)
     emit("lock_range_mhz", model.lock_range(parameters, LOCK_DBM) / 1e6)
     emit("gain_mv_per_mhz", model.step(parameters, STEP_DBM, 1e6, carrier) * 1e3)
     for power in (-60, -50, -40):
