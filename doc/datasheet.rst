@@ -745,5 +745,5 @@ The following items are not met. All but the last stand in signoff/pending, whic
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
 - The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
-- The clean-clone CI run takes 39 min 46 s against the aim of 30 minutes, since the model's benches were added.
+- The clean-clone CI run takes 39 to 46 minutes against the aim of 30 minutes, since the model's benches were added.
 - Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.

@@ -107,7 +107,7 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy, pyte
 
 ## 7. Run time
 
-The CI run of commit c5f5f44, in a clean clone with nothing else on the machine, took 39 min 46 s (2386 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 244 CPU-minutes. It gave every figure of the run of commit e3eb0d2 that the tables quote, to the printed digit. That earlier run took 45 min 39 s, because other simulations shared the machine for part of it. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 10 to 15 minutes to the end of the run. The time of each bench in the run of commit c5f5f44, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit c5f5f44, in a clean clone with nothing else on the machine, took 39 min 46 s (2386 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 244 CPU-minutes. It gave every figure of the run of commit e3eb0d2 that the tables quote, to the printed digit. Two later quiet runs with the same figures, of commits 18aa18e and 4859050, took 39 min 12 s and 46 min 3 s, so the wall time also varies with the machine. That earlier run took 45 min 39 s, because other simulations shared the machine for part of it. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 10 to 15 minutes to the end of the run. The time of each bench in the run of commit c5f5f44, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
