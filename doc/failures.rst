@@ -85,6 +85,18 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
    The budget needs either an RF drive at the pair about 30 times larger than the LNA and balun give, or a mixer whose RF device does not see its own baseband noise at the output (a transconductor below a switching pair), which is a change of architecture.
 
+4.12 Folded PMOS pair with A three times too small
+   The first choice for a quieter phase detector was a PMOS RF pair whose joined sources are fed from vdd by a PMOS mirror and drawn down at twice the LO by the NMOS doubler, with RL to vss. Each trial ran the mixer's conversion bench (bench/block/shm_conv.spice, the RF balun and LO balun around the mixer, -55 dBm equivalent drive) and a block .noise at the operating point, at tt, on trial netlists that were not kept. The figure of merit is the baseband noise per mV of A, 25.0 nV/rtHz per mV for the NMOS mixer kept (12.3 mV, 307 nV/rtHz in the same benches), against about 2.8 for a front-end SNR of 2 at tt. The trials were:
+
+   a. Pair W 40, L 0.5, 4.5 kohm gate feeds, 38 uA a side: 2.39 mV and 56.4 nV/rtHz (23.6 per mV). Two stacked PMOS diodes could not bias the pair, because the PMOS threshold is near 1 V, so the gate bias is one diode and a 7.5 kohm drop.
+   b. Pair W 20, L 0.25, source mirror from a 40 uA reference: 5.19 mV and 59.9 nV/rtHz (11.5 per mV). Pair W 80: 4.00 mV and 65.4 nV/rtHz (16.3).
+   c. Pair W 20, L 0.15: 4.71 mV and 48.8 nV/rtHz (10.4, the best). Pair W 10: 3.86 mV and 48.7 (12.6). 9 kohm feeds: 5.20 mV and 73.0 (14.0). Doubler tail 300 uA with a 450 uA source: 6.36 mV and 71.6 (11.3).
+
+   The pair's flicker fell to 9 to 25% of the noise, and the best trial is 2.4 times quieter per mV of A than the NMOS mixer. A transient of trial b shows why A did not follow: the pair's 2f current is 1.2 times its mean, as intended, but much of it is capacitive current into the pair's gate-source and the source mirror's drain, and the pair runs in moderate inversion at its peaks. A fell by 2.4 to 5 times, so the FM-to-AM gain at ff_cold would fall to about 0.2 mV/MHz, under the specification's 0.3. RL cannot rise to make up for it, because the output pole must stay within 1.5 to 2.5 MHz for 0 and 2 pF over the resistor corners, which holds RL plus the filter resistor near 8.4 kohm. The topology was not kept, and the fallback of section 4.13 is written up in the switching mixer plan.
+
+4.13 Switching mixer trial limited by its 2f drive
+   A first trial of the fallback (RF transconductors below a switching quad, driven by the doubler's drain voltage at twice the LO against its own low-passed mean) gave A of 8.28, 14.64 and 5.87 mV at tt, ff_cold and ss_hot, with a 2f swing of only 128 mV at the quad's gates. Wider switches (W 10, L 0.3, to hold their flicker) and 100 uA transconductors cut the swing to 87 mV and A to 6.88, 13.19, 4.50 and 7.12 mV (tt, ff_cold, ss_hot, ss_cold). The doubler's resistive load and the quad's gate capacitance set the 2f swing, and the switches' flicker reaches the output in proportion to the transconductor current over that swing. The LO-stopped .noise of the project's baseband bench holds the quad balanced, where only the switches' noise reaches the output (306 nV/rtHz), so it is no estimate for a switching mixer. Neither trial was kept.
+
 5. Ring divider, its balun and the bias DAC
 ==========================================
 
