@@ -55,20 +55,39 @@ let total = mean(onoise_spectrum^2)
 let noise_nv_rthz = 1e9 * sqrt(total)
 print noise_nv_rthz
 
-* shares of that band
-let pair   = onoise.m.xchip.xcore.xmixer.xm5.msky130_fd_pr__nfet_01v8^2 + onoise.m.xchip.xcore.xmixer.xm6.msky130_fd_pr__nfet_01v8^2
+* Sources, output power in that band
+let pair    = onoise.m.xchip.xcore.xmixer.xm5.msky130_fd_pr__nfet_01v8^2 + onoise.m.xchip.xcore.xmixer.xm6.msky130_fd_pr__nfet_01v8^2
 let flicker = onoise.m.xchip.xcore.xmixer.xm5.msky130_fd_pr__nfet_01v8.1overf^2 + onoise.m.xchip.xcore.xmixer.xm6.msky130_fd_pr__nfet_01v8.1overf^2
-let feed   = onoise_r.xchip.xcore.xmixer.xrg5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrg6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg6.rhead^2
-let load   = onoise_r.xchip.xcore.xmixer.xrl5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrl6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl6.rhead^2
-let filter = onoise_r.xchip.xcore.xmixer.xrf5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrf6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf6.rhead^2
+let feed5   = onoise_r.xchip.xcore.xmixer.xrg5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg5.rhead^2
+let feed    = feed5 + onoise_r.xchip.xcore.xmixer.xrg6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrg6.rhead^2
+let load    = onoise_r.xchip.xcore.xmixer.xrl5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrl6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrl6.rhead^2
+let filter  = onoise_r.xchip.xcore.xmixer.xrf5.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf5.rhead^2 + onoise_r.xchip.xcore.xmixer.xrf6.rbody^2 + onoise_r.xchip.xcore.xmixer.xrf6.rhead^2
 let doubler = onoise.m.xchip.xcore.xmixer.xm7.msky130_fd_pr__nfet_01v8^2 + onoise.m.xchip.xcore.xmixer.xm8.msky130_fd_pr__nfet_01v8^2
+let tail    = onoise.m.xchip.xcore.xmixer.xmt.msky130_fd_pr__nfet_01v8^2
 let share_pair_pct         = 100 * mean(pair) / total
 let share_pair_flicker_pct = 100 * mean(flicker) / total
 let share_gate_feed_pct    = 100 * mean(feed) / total
 let share_load_pct         = 100 * mean(load) / total
 let share_filter_pct       = 100 * mean(filter) / total
 let share_doubler_pct      = 100 * mean(doubler) / total
-print share_pair_pct share_pair_flicker_pct share_gate_feed_pct share_load_pct share_filter_pct share_doubler_pct
+let share_tail_pct         = 100 * mean(tail) / total
+print share_pair_pct share_pair_flicker_pct share_gate_feed_pct share_load_pct share_filter_pct share_doubler_pct share_tail_pct
+
+* Referred to the RF pair's gates. The feed's own noise, 4kTR, sits wholly
+* on its gate at baseband, so its share at the output gives the gain.
+let feed_ohm = @r.xchip.xcore.xmixer.xrg5.rbody[resistance] + @r.xchip.xcore.xmixer.xrg5.rhead[resistance]
+let kelvin = @r.xchip.xcore.xmixer.xrg5.rbody[temp] + 273.15
+let gain_squared = feed5 / (4 * 1.380649e-23 * kelvin * feed_ohm)
+let pair_gain = sqrt(mean(gain_squared))
+let gate_total_nv_rthz    = 1e9 * sqrt(mean(onoise_spectrum^2 / gain_squared))
+let gate_pair_nv_rthz     = 1e9 * sqrt(mean(pair / gain_squared))
+let gate_flicker_nv_rthz  = 1e9 * sqrt(mean(flicker / gain_squared))
+let gate_feed_nv_rthz     = 1e9 * sqrt(mean(feed / gain_squared))
+let gate_load_nv_rthz     = 1e9 * sqrt(mean(load / gain_squared))
+let gate_filter_nv_rthz   = 1e9 * sqrt(mean(filter / gain_squared))
+let gate_doubler_nv_rthz  = 1e9 * sqrt(mean(doubler / gain_squared))
+let gate_tail_nv_rthz     = 1e9 * sqrt(mean(tail / gain_squared))
+print pair_gain gate_total_nv_rthz gate_pair_nv_rthz gate_flicker_nv_rthz gate_feed_nv_rthz gate_load_nv_rthz gate_filter_nv_rthz gate_doubler_nv_rthz gate_tail_nv_rthz
 
 * rms from 10 kHz to 100 MHz, through the low-pass
 noise v(outp, outn) vsource dec 20 10e3 100e6
