@@ -8,12 +8,23 @@ CELLS   := lna balun shm ring_div div_balun bias_dac
 DRAWN   := div_balun shm ring_div
 XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 NETLIST := $(CELLS:%=build/%.spice)
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml signoff/lirlock.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout typical test crossings lock-edges plots clean
+# signoff starts the benches' python3, so the environment's comes first on PATH
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv netlists layout typical test crossings lock-edges plots clean
 
 all: typical
+
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
 
 netlists: $(NETLIST)
 
@@ -31,13 +42,19 @@ layout:
 	  test -s build/layout/$$cell.mag || { echo "no build/layout/$$cell.mag"; exit 1; }; \
 	done
 
-typical: netlists layout
+typical: venv netlists layout
 	signoff sim signoff/lirlock.toml chain --corner tt
 
-test: netlists layout
+# The whole circuit's long runs take six cores from the start, and the
+# other configurations share the last two, so no short run waits behind them
+test: venv netlists layout
 	$(PYTHON) -m pytest -q tests
-	@status=0; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; \
+	signoff run signoff/lirlock.toml -j 6 > build/logs/lirlock.txt 2>&1 & whole=$$!; \
+	status=0; \
+	for config in $(CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	wait $$whole || status=1; \
+	cat build/logs/lirlock.txt; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -58,7 +75,7 @@ lock-edges: netlists layout
 # Datasheet curves from the front sweep, a whole sign-off run of signoff/lirlock.toml
 # (RUN, its folder) and the lock-edge printout, outside CI
 RUN ?= build/signoff/lirlock
-plots: netlists layout
+plots: venv netlists layout
 	signoff sim bench/block/front.toml front_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/front_sweep
 	$(PYTHON) doc/plots/plots.py --run $(RUN) --front build/front_sweep --edges build/lock_edges.txt
 	$${PYTHON_EXE:-python3} doc/plots/layout_png.py
