@@ -52,7 +52,7 @@ The budget's A is 0.637 x 2.5 mS x 5.5 mV x 5 kohm x 0.6 = 26 mV, so the noise p
 4. The 2f drive
 ===============
 
-The trials (design failures, section 4.13) reached 87 to 128 mV of 2f swing with the doubler's 150 uA into a 2 to 3 kohm load, because the doubler's drains and the quad's gates hold 90 fF or more on lo2. A further transient of the doubler alone at tt, with the quad of the first trial on lo2, gave 128 mV with W 30 doubler devices at 150 uA into 2 kohm, 183 mV with W 15 devices into 4 kohm, and 229 mV with W 15 devices at 250 uA into 3 kohm, whose lo2 then sits 0.56 V under vdd. With that doubler at 250 uA, 100 uA transconductors (W 40, L 0.15), switches of W 5 and L 0.15, RL of 4.8 kohm and 4.5 kohm filter resistors, the conversion bench gave 200, 152, 168 and 271 mV of drive and A of 11.9, 8.7, 11.9 and 19.5 mV at tt, ss_hot, ss_cold and ff_cold, about the kept mixer's A, so eta is near 0.3. Those switches hold only 0.75 um2 of gate, so their crossing noise would be about four times the budget's, and the common-source nodes sit at 0.25 V at ss_hot, under the transconductors' saturation. The drive needs about 250 mV over every corner with switches of 5 um2. The levers are a higher doubler current inside the mixer's 0.6 mA, smaller doubler devices once the LO balun's swing is known to drive them, and switches of the least area that holds their flicker. A tuned load would solve it, but the kit gives the core no inductor.
+The trials (design failures, section 4.13) reached 87 to 128 mV of 2f swing with the doubler's 150 uA into a 2 to 3 kohm load, because the doubler's drains and the quad's gates hold 90 fF or more on lo2. A further transient of the doubler alone at tt, with the quad of the first trial on lo2, gave 128 mV with W 30 doubler devices at 150 uA into 2 kohm, 183 mV with W 15 devices into 4 kohm, and 229 mV with W 15 devices at 250 uA into 3 kohm, whose lo2 then sits 0.56 V under vdd. With that doubler at 250 uA, 100 uA transconductors (W 40, L 0.15), switches of W 5 and L 0.15, RL of 5 kohm and 3.4 kohm filter resistors, the conversion bench gave 200, 152, 168 and 271 mV of drive and A of 11.9, 8.7, 11.9 and 19.5 mV at tt, ss_hot, ss_cold and ff_cold, about the kept mixer's A, so eta is near 0.3. Those switches hold only 0.75 um2 of gate, so their crossing noise would be about four times the budget's, and the common-source nodes sit at 0.25 V at ss_hot, under the transconductors' saturation. The drive needs about 250 mV over every corner with switches of 5 um2. The levers are a higher doubler current inside the mixer's 0.6 mA, smaller doubler devices once the LO balun's swing is known to drive them, and switches of the least area that holds their flicker. A tuned load would solve it, but the kit gives the core no inductor.
 
 5. Noise estimate
 =================
