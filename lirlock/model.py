@@ -17,6 +17,10 @@ BIT_RATE = 1e6
 MOD_INDEX = 0.5
 BT = 0.5
 TARGET_BER = 1e-3
+DEVIATION_HZ = MOD_INDEX * BIT_RATE / 2
+GAUSSIAN_LOSS = 0.8
+SNR_POLE_HZ = 2.5e6
+SLICER_POLE_HZ = 0.7e6
 STEPS_PER_BIT = 32
 PRBS_TAPS = (7, 6)
 
@@ -43,6 +47,7 @@ class Parameters:
     core_offset_hz: float       # tone less twice the free-running frequency, core run
     core_dbm: float             # available input power of the core run
     noise_rms_v: float          # mixer noise at OUTP - OUTN through the low-pass (estimate)
+    noise_density_v_rthz: float # mixer noise density at OUTP - OUTN, 100 kHz to 1 MHz (estimate)
     pole_hz: float              # baseband low-pass pole
 
 
@@ -71,8 +76,9 @@ def read_parameters(path):
     for name in ("f_ring_hz", "ring_lock_range_hz", "ring_slope_range_hz", "ring_tone_v", "emf_to_rf", "a_per_volt", "pole_hz"):
         if values[name] <= 0:
             raise ModelError(f"{path}: {name} must be positive")
-    if values["noise_rms_v"] < 0:
-        raise ModelError(f"{path}: noise_rms_v is negative")
+    for name in ("noise_rms_v", "noise_density_v_rthz"):
+        if values[name] < 0:
+            raise ModelError(f"{path}: {name} is negative")
     return Parameters(**values)
 
 
@@ -116,11 +122,12 @@ def lock_range(parameters, power_dbm):
     return 4 * adler_half_range(F_INPUT / 2, ratio)
 
 
-def compression(parameters):
-    """How much less the ring's locked phase moves than a sine characteristic's.
+def phase_division(parameters):
+    """Adler's phase asin(2 offset / range) over the divider's locked phase.
 
-    The tail injection acts only near one stage's falling edge, so the phase
-    moves steeply at the centre of the range and saturates well before 90 degrees.
+    The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring
+    reads exactly 2. The drawn ring's tail injection acts only near one stage's
+    falling edge, so its phase is steep at the centre and saturates early.
     """
     return parameters.ring_slope_range_hz / parameters.ring_lock_range_hz
 
@@ -134,12 +141,12 @@ def sweep_reading(half_range_hz, slope_range_hz, rate_hz_per_s, threshold_cycles
     """
     if half_range_hz <= 0 or slope_range_hz <= 0 or rate_hz_per_s <= 0:
         raise ModelError("sweep reading needs positive ranges and rate")
-    squeeze = slope_range_hz / (2 * half_range_hz)
+    division = slope_range_hz / (2 * half_range_hz)
     limit = 2 * math.pi * threshold_cycles
     phase, time = 0.0, 0.0
     for _ in range(10_000_000):
         offset = rate_hz_per_s * time
-        phase += step_s * 2 * math.pi * (offset / 2 - half_range_hz / 2 * math.sin(squeeze * phase))
+        phase += step_s * 2 * math.pi * (offset / 2 - half_range_hz / 2 * math.sin(division * phase))
         time += step_s
         if phase > limit:
             return offset
@@ -164,34 +171,34 @@ def half_range_from_reading(reading_hz, slope_range_hz, rate_hz_per_s, threshold
 # Phase detector and baseband step
 # ----------------------------------------------------------------------------
 
-def locked_phase(offset_hz, lock_range_hz, squeeze=1.0):
+def locked_phase(offset_hz, lock_range_hz, division=1.0):
     """Locked phase at the ring for an input offset from the lock centre.
 
-    Adler's asin(2 offset / range), divided by the ring's compression squeeze.
+    Adler's asin(2 offset / range), divided by the ring's phase division.
     """
     ratio = 2 * offset_hz / lock_range_hz
     if abs(ratio) >= 1:
         raise ModelError(f"{offset_hz / 1e6:+.2f} MHz lies outside the {lock_range_hz / 1e6:.1f} MHz lock range")
-    return math.asin(ratio) / squeeze
+    return math.asin(ratio) / division
 
 
 def tracking_corner(parameters, power_dbm, offset_hz):
     """Corner of the ring's phase tracking, the slope of its locking characteristic."""
     range_hz = lock_range(parameters, power_dbm)
-    return compression(parameters) * range_hz / 4 * math.sqrt(1 - (2 * offset_hz / range_hz)**2)
+    return phase_division(parameters) * range_hz / 4 * math.sqrt(1 - (2 * offset_hz / range_hz)**2)
 
 
 def centre_theta(parameters):
     """Mixer phase theta at the lock centre, from the core run's phase and offset."""
     measured = math.radians(parameters.psi_deg - parameters.psi_peak_deg)
     range_hz = lock_range(parameters, parameters.core_dbm)
-    return measured - 2 * locked_phase(parameters.core_offset_hz, range_hz, compression(parameters))
+    return measured - 2 * locked_phase(parameters.core_offset_hz, range_hz, phase_division(parameters))
 
 
 def baseband(parameters, power_dbm, offset_hz):
     """Settled OUTP - OUTN less its offset, A cos(theta + 2 phi), in volts."""
     amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
-    phase = locked_phase(offset_hz, lock_range(parameters, power_dbm), compression(parameters))
+    phase = locked_phase(offset_hz, lock_range(parameters, power_dbm), phase_division(parameters))
     return amplitude * math.cos(centre_theta(parameters) + 2 * phase)
 
 
@@ -200,6 +207,16 @@ def step(parameters, power_dbm, step_hz, offset_hz=None):
     if offset_hz is None:
         offset_hz = parameters.core_offset_hz
     return baseband(parameters, power_dbm, offset_hz + step_hz) - baseband(parameters, power_dbm, offset_hz)
+
+
+def adler_gain(parameters, power_dbm):
+    """FM-to-AM gain in V/Hz of an ideal divide-by-two ring at the lock centre, -2 A sin(theta) / L.
+
+    At -55 dBm this is 3.56 A sin(theta) / L with L the -50 dBm range, because L
+    grows with the tone. A positive gain rises with the input frequency.
+    """
+    amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
+    return -2 * amplitude * math.sin(centre_theta(parameters)) / lock_range(parameters, power_dbm)
 
 
 def step_error_db(model_v, transistor_v):
@@ -215,25 +232,52 @@ def step_error_db(model_v, transistor_v):
 # Noise
 # ----------------------------------------------------------------------------
 
-def input_noise_rms(parameters, power_dbm, offset_hz):
+def input_noise_rms(parameters, power_dbm, offset_hz, slicer_hz=None):
     """Input noise carried through the lock to OUTP - OUTN, through the low-pass.
 
     The tone's phase noise, N0 / P per side, passes the ring's tracking as a high-pass
     at the Adler corner and the mixer's sine slope; its amplitude noise passes the
-    cosine. Both then pass the single-pole low-pass.
+    cosine. Both then pass the single-pole low-pass, and the slicer's pole if given.
     """
     density = BOLTZMANN * T_REFERENCE * 10 ** (parameters.nf_db / 10)
     power = 1e-3 * 10 ** (power_dbm / 10)
     amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
-    phase = locked_phase(offset_hz, lock_range(parameters, power_dbm), compression(parameters))
+    phase = locked_phase(offset_hz, lock_range(parameters, power_dbm), phase_division(parameters))
     angle = centre_theta(parameters) + 2 * phase
     corner = tracking_corner(parameters, power_dbm, offset_hz)
     pole = parameters.pole_hz
     phase_band = math.pi * pole**2 / (2 * (corner + pole))
     amplitude_band = math.pi * pole / 2
+    if slicer_hz is not None:
+        phase_band = noise_bandwidth([pole, slicer_hz], corner)
+        amplitude_band = noise_bandwidth([pole, slicer_hz])
     variance = (amplitude * math.sin(angle))**2 * density / power * phase_band
     variance += (amplitude * math.cos(angle))**2 * density / power * amplitude_band
     return math.sqrt(variance)
+
+
+def noise_bandwidth(low_passes_hz, high_pass_hz=None, points=200_001):
+    """Noise bandwidth in Hz of single-pole low-passes in cascade, with an optional single-pole high-pass."""
+    corners = list(low_passes_hz) + ([high_pass_hz] if high_pass_hz is not None else [])
+    if not low_passes_hz or any(not math.isfinite(corner) or corner <= 0 for corner in corners):
+        raise ModelError("noise bandwidth needs positive, finite corners")
+
+    # Log grid far beyond every corner; the tails left out are under 1e-6
+    frequency = np.logspace(math.log10(min(corners)) - 7, math.log10(max(corners)) + 7, points)
+    response = np.ones_like(frequency)
+    for corner in low_passes_hz:
+        response /= 1 + (frequency / corner)**2
+    if high_pass_hz is not None:
+        response *= (frequency / high_pass_hz)**2 / (1 + (frequency / high_pass_hz)**2)
+    return float(np.trapezoid(response, frequency))
+
+
+def front_end_snr(gain_v_per_hz, density_v_rthz):
+    """SNR of the front end alone, 0.8 G x 0.25 MHz over the noise through its highest pole, 2.5 MHz."""
+    if not math.isfinite(gain_v_per_hz) or not math.isfinite(density_v_rthz) or density_v_rthz <= 0:
+        raise ModelError("the SNR needs a finite gain and a positive noise density")
+    signal = GAUSSIAN_LOSS * gain_v_per_hz * DEVIATION_HZ
+    return signal / (density_v_rthz * math.sqrt(noise_bandwidth([SNR_POLE_HZ])))
 
 
 def q_function(x):
@@ -289,12 +333,12 @@ def lag(signal, corner_hz, dt):
     return out
 
 
-def demodulate(parameters, power_dbm, offset_hz, bits):
+def demodulate(parameters, power_dbm, offset_hz, bits, slicer_hz=None):
     """Filtered OUTP - OUTN at each bit centre for a bit sequence.
 
     The ring's phase follows its locked phase through a lag at the tracking
-    corner, the mixer takes A cos(theta + 2 phi), and the low-pass follows. Each bit
-    is sampled at its centre plus the two lags' delay.
+    corner, the mixer takes A cos(theta + 2 phi), and the low-pass follows, then
+    the slicer's pole if given. Each bit is sampled at its centre plus the lags' delay.
     """
     time, deviation, dt = gfsk_deviation(bits)
     range_hz = lock_range(parameters, power_dbm)
@@ -302,34 +346,50 @@ def demodulate(parameters, power_dbm, offset_hz, bits):
     ratio = 2 * (offset_hz + deviation) / range_hz
     if np.max(np.abs(ratio)) >= 1:
         return None
-    settled = np.arcsin(ratio) / compression(parameters)
+    settled = np.arcsin(ratio) / phase_division(parameters)
     corner = tracking_corner(parameters, power_dbm, offset_hz)
     phase = lag(settled, corner, dt)
     raw = amplitude * np.cos(centre_theta(parameters) + 2 * phase)
     filtered = lag(raw, parameters.pole_hz, dt)
     delay = 1 / (2 * math.pi * parameters.pole_hz) + 1 / (2 * math.pi * corner)
+    if slicer_hz is not None:
+        filtered = lag(filtered, slicer_hz, dt)
+        delay += 1 / (2 * math.pi * slicer_hz)
     centres = (np.arange(len(bits)) + 0.5) / BIT_RATE + delay
     inside = centres < time[-1]
     return np.interp(centres[inside], time, filtered), bits[inside]
 
 
-def bit_error_rate(parameters, power_dbm, offset_hz):
+def mixer_noise_rms(parameters, slicer_hz=None):
+    """Mixer noise at the decision, through the front end's low-pass alone or behind the slicer's pole.
+
+    Behind the slicer it is the density from 100 kHz to 1 MHz over both poles' noise
+    bandwidth, because the slicer's servo removes the flicker below a few kHz.
+    """
+    if slicer_hz is None:
+        return parameters.noise_rms_v
+    return parameters.noise_density_v_rthz * math.sqrt(noise_bandwidth([parameters.pole_hz, slicer_hz]))
+
+
+def bit_error_rate(parameters, power_dbm, offset_hz, slicer_hz=None):
     """BER of 1 Mb/s GFSK sampled at the bit centre against the mean, PRBS7 twice.
 
     The output must rise with the input frequency, so a mixer phase of the wrong
     sign reads as errors, and a deviation beyond the lock range reads as 0.5.
+    slicer_hz puts the planned slicer's post-detection pole before the decision.
     """
     if abs(offset_hz) + MOD_INDEX * BIT_RATE / 2 >= lock_range(parameters, power_dbm) / 2:
         return 0.5
     bits = np.tile(prbs(127), 2)
-    result = demodulate(parameters, power_dbm, offset_hz, bits)
+    result = demodulate(parameters, power_dbm, offset_hz, bits, slicer_hz)
     if result is None:
         return 0.5
     samples, sent = result
     settled = np.arange(len(samples)) >= 127
     samples, sent = samples[settled], sent[settled]
     distance = sent * (samples - samples.mean())
-    sigma = math.hypot(parameters.noise_rms_v, input_noise_rms(parameters, power_dbm, offset_hz))
+    sigma = math.hypot(mixer_noise_rms(parameters, slicer_hz),
+                       input_noise_rms(parameters, power_dbm, offset_hz, slicer_hz))
     if sigma == 0:
         return float(np.mean(distance <= 0))
     return float(np.mean([q_function(value / sigma) for value in distance]))

@@ -6,6 +6,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -18,6 +19,7 @@ ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
 POWERS_DBM = np.arange(-80.0, -39.5, 1.0)
 LOCK_DBM = -50.0
 STEP_DBM = -55.0
+STEP_HZ = 1e6
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -67,7 +69,10 @@ def simulate(name, deck, values=None):
     with open(os.path.join(folder, "run.sp"), "w") as handle:
         handle.write(f"{title}\n.include {setting('SIGNOFF_HEADER')}\n.include {setting('SIGNOFF_NETLIST')}\n{body}")
     with open(os.path.join(folder, "run.log"), "w") as log:
+        start = resource.getrusage(resource.RUSAGE_CHILDREN)
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        end = resource.getrusage(resource.RUSAGE_CHILDREN)
+    emit(f"cpu_{name}_s", end.ru_utime + end.ru_stime - start.ru_utime - start.ru_stime)
     with open(os.path.join(folder, "run.log")) as handle:
         lines = handle.read().splitlines()
     errors = [line.strip() for line in lines if ERROR.match(line)]
@@ -157,6 +162,11 @@ def tone_phase_at_lo(time, lo, f_tone, start, stop, lag_deg):
 def baseband_run():
     _, figures = simulate("baseband", "bench/model/baseband.spice")
     return need(figures, "noise_rms_v", "baseband"), need(figures, "pole_hz", "baseband")
+
+
+def density_run():
+    _, figures = simulate("density", "bench/model/density.spice")
+    return need(figures, "noise_density_v_rthz", "density")
 
 
 def ring_shape(time, ring, start, stop):
@@ -274,10 +284,11 @@ def ring_run(code, amplitude):
 
 
 def adler_fit(phases, offset_hz):
-    """Lock range at the input from the locked phase at the centre and at +-offset.
+    """Slope range at the input from the divider's locked phase at the centre and at +-offset.
 
-    With sin(phase - beta) linear in the offset, beta makes the three sines evenly
-    spaced; the spacing is 2 offset / range.
+    A divide-by-two ring locks with sin(2 phase - beta) linear in the offset, so beta
+    makes the three sines evenly spaced, with a spacing of 4 offset / range. The
+    slope range is twice that range, so an ideal ring reads a phase division of 2.
     """
     centre = phases["centre"]
     high = centre + math.remainder(phases["high"] - centre, 2 * math.pi)
@@ -286,9 +297,9 @@ def adler_fit(phases, offset_hz):
         raise RunError("ring run: the locked phase does not rise with the offset")
 
     def curvature(beta):
-        return math.sin(high - beta) - 2 * math.sin(centre - beta) + math.sin(low - beta)
+        return math.sin(2 * high - beta) - 2 * math.sin(2 * centre - beta) + math.sin(2 * low - beta)
 
-    below, above = centre - math.pi / 2, centre + math.pi / 2
+    below, above = 2 * centre - math.pi / 2, 2 * centre + math.pi / 2
     if curvature(below) * curvature(above) > 0:
         raise RunError("ring run: no sine fits the three locked phases")
     for _ in range(60):
@@ -298,8 +309,8 @@ def adler_fit(phases, offset_hz):
         else:
             below = middle
     beta = (below + above) / 2
-    spread = math.sin(high - beta) - math.sin(low - beta)
-    return 4 * offset_hz / spread
+    spread = math.sin(2 * high - beta) - math.sin(2 * low - beta)
+    return 8 * offset_hz / spread
 
 
 # ----------------------------------------------------------------------------
@@ -315,12 +326,13 @@ def parameters_from(core, code):
     psi = tone_phase_at_lo(*core.pop("edges"), lag_deg)
     amplitude = emf_to_rf * model.emf_amplitude(core["core_dbm"])
     noise_rms_v, pole_hz = baseband_run()
+    density = density_run()
     f_ring, ring_range, slope_range, ring_tone, shape = ring_run(code, amplitude)
     a_per_volt, psi_peak = mixer_run(pole_hz, shape, amplitude)
     parameters = model.Parameters(
         f_ring_hz=f_ring, ring_lock_range_hz=ring_range, ring_slope_range_hz=slope_range, ring_tone_v=ring_tone,
         emf_to_rf=emf_to_rf, nf_db=nf_db, a_per_volt=a_per_volt, psi_peak_deg=psi_peak,
-        noise_rms_v=noise_rms_v, pole_hz=pole_hz, psi_deg=psi, **core)
+        noise_rms_v=noise_rms_v, noise_density_v_rthz=density, pole_hz=pole_hz, psi_deg=psi, **core)
     path = os.path.join(setting("SIGNOFF_DIR"), "parameters.json")
     model.write_parameters(path, parameters)
     parameters = model.read_parameters(path)
@@ -330,7 +342,9 @@ def parameters_from(core, code):
     emit("psi_peak_deg", psi_peak)
     emit("psi_deg", parameters.psi_deg)
     emit("theta_deg", math.degrees(model.centre_theta(parameters)) % 360)
+    emit("phase_division", model.phase_division(parameters))
     emit("noise_rms_uv", noise_rms_v * 1e6)
+    emit("noise_nv_rthz", density * 1e9)
     emit("pole_mhz", pole_hz / 1e6)
     emit("model_lock_range_mhz", model.lock_range(parameters, LOCK_DBM) / 1e6)
     return parameters
@@ -361,7 +375,10 @@ def model_bench():
 
 
 def ber_bench():
-    """Lock range and BER against input power at the search's own centring error."""
+    """Lock range, SNR and BER against input power at the search's own centring error.
+
+    The BER is given for the front end alone and behind the planned slicer's pole.
+    """
     folder, _ = simulate("core", "bench/model/core.spice")
     record, wave = post.load(folder)
     error_hz = post.centring(record)
@@ -373,24 +390,36 @@ def ber_bench():
     carrier = -error_hz
     rows = []
     for power in POWERS_DBM:
-        rows.append((power, model.lock_range(parameters, power), model.bit_error_rate(parameters, power, carrier)))
+        rows.append((power, model.lock_range(parameters, power), model.bit_error_rate(parameters, power, carrier),
+                     model.bit_error_rate(parameters, power, carrier, model.SLICER_POLE_HZ)))
     with open(os.path.join(setting("SIGNOFF_DIR"), "ber.csv"), "w") as handle:
-        handle.write("power_dbm,lock_range_mhz,ber\n")
-        for power, span, ber in rows:
-            handle.write(f"{power:.1f},{span / 1e6:.4f},{ber:.6e}\n")
+        handle.write("power_dbm,lock_range_mhz,ber,ber_planned_slicer\n")
+        for power, span, ber, planned in rows:
+            handle.write(f"{power:.1f},{span / 1e6:.4f},{ber:.6e},{planned:.6e}\n")
     powers = [row[0] for row in rows]
-    rates = [row[2] for row in rows]
+
+    # Gain and SNR at the chain bench's own conditions, the code's centre
+    centre_step = model.step(parameters, STEP_DBM, STEP_HZ, 0.0)
     emit("lock_range_mhz", model.lock_range(parameters, LOCK_DBM) / 1e6)
-    emit("gain_mv_per_mhz", model.step(parameters, STEP_DBM, 1e6, carrier) * 1e3)
-    for power in (-60, -50, -40):
-        emit(f"ber_{-power}dbm", rates[powers.index(power)])
-    emit("ber_best", min(rates))
-    sens = model.sensitivity(powers, rates)
-    if sens is None:
-        print("ber: no input level from -80 to -40 dBm reaches a BER of 1e-3", file=sys.stderr)
-        emit("sens_dbm", math.inf)
-    else:
-        emit("sens_dbm", sens)
+    emit("gain_mv_per_mhz", model.step(parameters, STEP_DBM, STEP_HZ, carrier) * 1e3 / (STEP_HZ / 1e6))
+    emit("step_model_mv", centre_step * 1e3)
+    emit("gain_adler_mv_per_mhz", model.adler_gain(parameters, STEP_DBM) * 1e9)
+    emit("snr", model.front_end_snr(centre_step / STEP_HZ, parameters.noise_density_v_rthz))
+    emit("slicer_noise_bandwidth_mhz", model.noise_bandwidth([parameters.pole_hz, model.SLICER_POLE_HZ]) / 1e6)
+
+    # Front end alone, then behind the slicer's planned post-detection pole
+    for column, label in ((2, ""), (3, "_planned_slicer")):
+        rates = [row[column] for row in rows]
+        for power in (-60, -50, -40):
+            emit(f"ber{label}_{-power}dbm", rates[powers.index(power)])
+        emit(f"ber{label}_best", min(rates))
+        sens = model.sensitivity(powers, rates)
+        if sens is None:
+            where = " behind the planned slicer" if label else ""
+            print(f"ber: no input level from -80 to -40 dBm reaches a BER of 1e-3{where}", file=sys.stderr)
+            emit(f"sens{label}_dbm", math.inf)
+        else:
+            emit(f"sens{label}_dbm", sens)
 
 
 BENCHES = {"model": model_bench, "ber": ber_bench}

@@ -19,7 +19,7 @@ def hand_worked(**changes):
     values = dict(
         f_ring_hz=1.22e9, ring_lock_range_hz=40e6, ring_slope_range_hz=40e6, ring_tone_v=10e-3,
         emf_to_rf=5.0, nf_db=3.0, a_per_volt=3.0, psi_peak_deg=0.0, psi_deg=270.0,
-        core_offset_hz=0.0, core_dbm=-50.0, noise_rms_v=0.1e-3, pole_hz=2e6)
+        core_offset_hz=0.0, core_dbm=-50.0, noise_rms_v=0.1e-3, noise_density_v_rthz=50e-9, pole_hz=2e6)
     values.update(changes)
     return model.Parameters(**values)
 
@@ -72,10 +72,46 @@ def test_step_sign_follows_theta():
     assert model.step(hand_worked(psi_deg=90.0), -50, 0.1e6) == pytest.approx(-0.29999e-3, rel=1e-4)
 
 
-def test_compression_halves_the_step():
+def test_phase_division_of_2_halves_the_step():
     parameters = hand_worked(ring_slope_range_hz=80e6)
-    assert model.compression(parameters) == pytest.approx(2.0)
+    assert model.phase_division(parameters) == pytest.approx(2.0)
     assert model.step(parameters, -50, 0.1e6) == pytest.approx(0.15e-3, rel=1e-3)
+
+
+def ideal_divider_phase(offset_hz, half_range_hz, step_s=50e-12, steps=40_000):
+    """Settled divider phase of an ideal divide-by-two Adler ring, by integration.
+
+    The divider moves at half the input offset, and the injection at twice its
+    frequency pulls it with a pure sine of twice its phase.
+    """
+    phase = 0.0
+    for _ in range(steps):
+        phase += step_s * 2 * math.pi * (offset_hz / 2 - half_range_hz / 2 * math.sin(2 * phase))
+    return phase
+
+
+def test_ideal_divide_by_two_ring_reads_a_phase_division_of_2():
+    # Edges at +-20 MHz, phases read at the centre and +-8 MHz as the ring run does
+    half_range = 20e6
+    phases = {name: 0.3 + ideal_divider_phase(sign * 8e6, half_range)
+              for name, sign in (("centre", 0), ("high", 1), ("low", -1))}
+    slope_range = runs.adler_fit(phases, 8e6)
+    parameters = hand_worked(ring_lock_range_hz=2 * half_range, ring_slope_range_hz=slope_range)
+    assert model.phase_division(parameters) == pytest.approx(2.0, rel=1e-6)
+
+
+def test_ideal_ring_step_is_adlers():
+    # With a division of 2 the mixer phase is asin(2 offset / range): 2 A / range at the centre
+    parameters = hand_worked(ring_slope_range_hz=80e6)
+    assert model.adler_gain(parameters, -50) == pytest.approx(2 * 30e-3 / 40e6, rel=1e-12)
+    assert model.step(parameters, -50, 0.1e6) == pytest.approx(model.adler_gain(parameters, -50) * 0.1e6, rel=1e-3)
+
+
+def test_adler_gain_at_minus_55_dbm_is_3_56_a_over_the_minus_50_range():
+    parameters = hand_worked()
+    amplitude = 30e-3 * 10 ** (-5 / 20)
+    assert model.adler_gain(parameters, -55) == pytest.approx(3.557 * amplitude / 40e6, rel=1e-3)
+    assert model.adler_gain(hand_worked(psi_deg=90.0), -55) == pytest.approx(-3.557 * amplitude / 40e6, rel=1e-3)
 
 
 def test_core_offset_is_taken_out_of_theta():
@@ -101,6 +137,48 @@ def test_step_error_db():
 # ----------------------------------------------------------------------------
 # BER
 # ----------------------------------------------------------------------------
+
+def test_noise_bandwidth_of_one_pole():
+    # pi / 2 x 2.5 MHz
+    assert model.noise_bandwidth([2.5e6]) == pytest.approx(3.92699e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("poles", [[2.5e6, 0.7e6], [0.7e6, 2.5e6]])
+def test_noise_bandwidth_of_the_slicer_behind_the_front_end(poles):
+    # pi / 2 x 0.7 x 2.5 / 3.2 MHz
+    assert model.noise_bandwidth(poles) == pytest.approx(0.85903e6, rel=1e-5)
+
+
+def test_noise_bandwidth_with_a_high_pass():
+    # pi / 2 x p^2 / (c + p) with p 2 MHz and c 100 kHz
+    assert model.noise_bandwidth([2e6], 0.1e6) == pytest.approx(2.99199e6, rel=1e-5)
+
+
+@pytest.mark.parametrize("poles", [[], [0.0], [-1e6], [math.nan]])
+def test_noise_bandwidth_refuses_bad_poles(poles):
+    with pytest.raises(model.ModelError):
+        model.noise_bandwidth(poles)
+
+
+def test_front_end_snr_at_a_hand_worked_point():
+    # 0.8 x 1.0 mV/MHz x 0.25 MHz over 0.05 uV/rtHz x sqrt(3.927 MHz) = 0.2 mV / 99.08 uV
+    assert model.front_end_snr(1e-9, 0.05e-6) == pytest.approx(2.0185, rel=1e-4)
+    assert model.front_end_snr(-1e-9, 0.05e-6) == pytest.approx(-2.0185, rel=1e-4)
+    assert model.front_end_snr(1e-9, 0.1e-6) == pytest.approx(1.00925, rel=1e-4)
+
+
+@pytest.mark.parametrize("gain, density", [(1e-9, 0.0), (1e-9, -0.05e-6), (math.nan, 0.05e-6), (1e-9, math.inf)])
+def test_front_end_snr_refuses_bad_inputs(gain, density):
+    with pytest.raises(model.ModelError):
+        model.front_end_snr(gain, density)
+
+
+def test_mixer_noise_behind_the_slicer():
+    # 50 nV/rtHz over pi / 2 x 0.7 x 2 / 2.7 MHz = 45.11 uV; alone it is the measured rms
+    parameters = hand_worked()
+    assert model.mixer_noise_rms(parameters) == 0.1e-3
+    assert model.mixer_noise_rms(parameters, 0.7e6) == pytest.approx(45.11e-6, rel=1e-3)
+
 
 def test_ber_of_a_known_snr():
     assert model.ber_of_snr(3.4) == pytest.approx(3.369e-4, rel=1e-3)
@@ -128,6 +206,19 @@ def test_detector_of_the_wrong_sign_makes_errors():
 
 def test_detector_loses_lock_outside_the_range():
     assert model.bit_error_rate(hand_worked(), -50, 19.9e6) == 0.5
+
+
+def test_planned_slicer_lowers_the_error_rate():
+    # 50 nV/rtHz is 70 uV over the front end's 2 MHz pole, under the 0.1 mV it carries
+    parameters = hand_worked(noise_rms_v=70e-6, noise_density_v_rthz=50e-9, ring_lock_range_hz=200e6)
+    alone = model.bit_error_rate(parameters, -50, 0.0)
+    behind = model.bit_error_rate(parameters, -50, 0.0, slicer_hz=model.SLICER_POLE_HZ)
+    assert 0 < behind < alone < 0.5
+
+
+def test_planned_slicer_keeps_the_wrong_sign():
+    parameters = hand_worked(noise_rms_v=1e-9, noise_density_v_rthz=1e-12, psi_deg=90.0)
+    assert model.bit_error_rate(parameters, -50, 0.0, slicer_hz=model.SLICER_POLE_HZ) > 0.9
 
 
 def test_detector_error_rate_falls_as_noise_falls():
@@ -171,7 +262,8 @@ def test_case_parameter_file_reads():
 
 
 @pytest.mark.parametrize("name", ["model_parameters_garbled.json", "model_parameters_missing.json",
-                                  "model_parameters_text.json", "no_such_file.json"])
+                                  "model_parameters_text.json", "model_parameters_no_density.json",
+                                  "no_such_file.json"])
 def test_bad_parameter_files_fail(name):
     with pytest.raises(model.ModelError):
         model.read_parameters(os.path.join(CASES, name))
@@ -188,20 +280,26 @@ def test_negative_range_fails(tmp_path):
 # Block-run extractors
 # ----------------------------------------------------------------------------
 
-def adler_phases(range_hz, offset_hz, beta, shift_hz):
-    return {name: beta + math.asin(2 * (sign * offset_hz + shift_hz) / range_hz)
+def adler_phases(range_hz, offset_hz, beta, shift_hz, division=2.0):
+    return {name: beta + math.asin(2 * (sign * offset_hz + shift_hz) / range_hz) / division
             for name, sign in (("centre", 0), ("high", 1), ("low", -1))}
 
 
-def test_adler_fit_recovers_the_range():
+def test_adler_fit_of_an_ideal_ring_is_twice_its_range():
     phases = adler_phases(50e6, 8e6, 1.0, 2e6)
-    assert runs.adler_fit(phases, 8e6) == pytest.approx(50e6, rel=1e-9)
+    assert runs.adler_fit(phases, 8e6) == pytest.approx(100e6, rel=1e-9)
+
+
+def test_adler_fit_of_a_steeper_ring():
+    # A phase that moves 2 / 1.5 times as far at the centre reads 1.5 times the range
+    phases = adler_phases(50e6, 1e6, 1.0, 0.0, division=1.5)
+    assert runs.adler_fit(phases, 1e6) == pytest.approx(75e6, rel=1e-3)
 
 
 def test_adler_fit_across_the_phase_wrap():
     phases = adler_phases(30e6, 8e6, math.pi - 0.05, -1e6)
     phases = {name: math.remainder(value, 2 * math.pi) for name, value in phases.items()}
-    assert runs.adler_fit(phases, 8e6) == pytest.approx(30e6, rel=1e-9)
+    assert runs.adler_fit(phases, 8e6) == pytest.approx(60e6, rel=1e-9)
 
 
 def test_adler_fit_refuses_a_falling_phase():
