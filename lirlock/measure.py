@@ -222,6 +222,18 @@ def settled_mean(time, signal, start, stop):
     return means[2] - second * second / (second - first)
 
 
+def settling_pct(time, signal, before, step):
+    """Tail left in the mean of the window before the step, in percent of the step.
+
+    The tail is the window's mean less its extrapolated final value, so a single
+    exponential still settling from start-up is read exactly.
+    """
+    if step == 0 or not math.isfinite(step):
+        raise MeasureError("settling needs a finite step other than zero")
+    tail = window_mean(time, signal, *before) - settled_mean(time, signal, *before)
+    return 100 * abs(tail / step)
+
+
 def baseband_step(time, signal, before, after):
     """Mean over the window after the step less the mean over the window before it."""
     if before[1] > after[0]:

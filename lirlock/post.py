@@ -99,6 +99,7 @@ def chain(directory):
         raise measure.MeasureError(f"{WAVE} has no column vout")
     step = measure.baseband_step(time, wave["vout"], before, after)
     emit("step_mv", step * 1e3)
+    emit("settling_pct", measure.settling_pct(time, wave["vout"], before, step))
     emit("gain_mv_per_mhz", step * 1e3 / (field(record, "step_hz") / 1e6))
     emit("vout_before_mv", measure.window_mean(time, wave["vout"], *before) * 1e3)
     budget_inputs(record, wave, *before)

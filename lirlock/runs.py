@@ -20,6 +20,7 @@ POWERS_DBM = np.arange(-80.0, -39.5, 1.0)
 LOCK_DBM = -50.0
 STEP_DBM = -55.0
 STEP_HZ = 1e6
+MODEL_STEP_S = 1.2e-6
 SPICEINIT = """\
 set num_threads=1
 set ng_nomodcheck
@@ -351,8 +352,12 @@ def parameters_from(core, code):
 
 
 def model_bench():
-    """Transistor step from the whole circuit against the model's, at the same corner."""
-    folder, _ = simulate("chain", "bench/chain.spice")
+    """Transistor step from the whole circuit against the model's, at the same corner.
+
+    The whole circuit steps at MODEL_STEP_S, earlier than the chain bench, because
+    the typical corner settles sooner than the slow ones.
+    """
+    folder, _ = simulate("chain", "bench/chain.spice", {"step_time": MODEL_STEP_S})
     record, wave = post.load(folder)
     for column in ("rf", "vout"):
         if column not in wave:
@@ -364,11 +369,17 @@ def model_bench():
         raise RunError(f"the whole circuit drifts {drift:.3f} cycles, so it has no step to compare")
     before = (record["before_start_s"], record["before_stop_s"])
     after = (record["after_start_s"], record["after_stop_s"])
+    locked = measure.lock_time(time, wave["lo"], post.tone_of(record), before[1])
+    if before[1] - locked < post.SETTLE_S:
+        raise RunError(f"the window before the step ends {(before[1] - locked) * 1e9:.0f} ns after lock, "
+                       f"under the {post.SETTLE_S * 1e9:.0f} ns that the slow filter needs")
     transistor = measure.baseband_step(time, wave["vout"], before, after)
     core = {"edges": (time, wave["lo"], record["f_tone_hz"], *before), "core_offset_hz": 0.0, "core_dbm": STEP_DBM}
     parameters = parameters_from(core, int(record["code"]))
     predicted = model.step(parameters, STEP_DBM, record["step_hz"])
     emit("chain_drift_cycles", drift)
+    emit("chain_lock_time_ns", locked * 1e9)
+    emit("chain_settling_pct", measure.settling_pct(time, wave["vout"], before, transistor))
     emit("step_transistor_mv", transistor * 1e3)
     emit("step_model_mv", predicted * 1e3)
     emit("step_error_db", model.step_error_db(predicted, transistor))

@@ -349,3 +349,30 @@ def test_settled_mean_of_a_falling_tail_in_either_direction():
 def test_settled_mean_of_a_flat_signal():
     time = np.linspace(0, 1e-6, 1001)
     assert measure.settled_mean(time, np.full_like(time, 0.25), 0.2e-6, 0.5e-6) == pytest.approx(0.25)
+
+
+# ----------------------------------------------------------------------------
+# Settling before the step
+# ----------------------------------------------------------------------------
+
+def test_settling_of_an_exponential_tail():
+    # 0.2 mV at 1.0 us with a 140 ns time constant leaves a mean of
+    # 0.2 x 140 / 200 x (e^-2.143 - e^-3.571) mV = 0.01249 mV over 1.3 to 1.5 us, 1.561% of 0.8 mV
+    time = np.linspace(0, 2e-6, 200001)
+    for sign in (1, -1):
+        signal = 0.02 + sign * 0.2e-3 * np.exp(-(time - 1e-6) / 140e-9)
+        assert measure.settling_pct(time, signal, (1.3e-6, 1.5e-6), 0.8e-3) == pytest.approx(1.561, rel=1e-3)
+        assert measure.settling_pct(time, signal, (1.3e-6, 1.5e-6), -0.8e-3) == pytest.approx(1.561, rel=1e-3)
+
+
+def test_settling_of_a_settled_signal():
+    time = np.linspace(0, 2e-6, 20001)
+    assert measure.settling_pct(time, np.full_like(time, 0.02), (1.3e-6, 1.5e-6), 0.8e-3) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("step, before", [(0.0, (1.3e-6, 1.5e-6)), (math.nan, (1.3e-6, 1.5e-6)),
+                                          (0.8e-3, (1.9e-6, 2.1e-6))])
+def test_settling_refuses_bad_input(step, before):
+    time = np.linspace(0, 2e-6, 2001)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_pct(time, np.zeros_like(time), before, step)

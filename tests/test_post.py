@@ -7,13 +7,14 @@ import shutil
 from pathlib import Path
 
 import numpy as np
+import pytest
 
 from lirlock import post
 
 CASES = Path(__file__).parent / "cases"
 
 
-def write_chain(directory, sign=1, code=64):
+def write_chain(directory, sign=1, code=64, tail=0.0):
     f_tone, step_hz, at, ramp = 2.4412e9, 1e6, 1.03e-6, 10e-9
     lines = {
         "code": code, "f2_code_hz": f_tone, "f2_code0_hz": 2.1e9, "f2_code127_hz": 2.8e9,
@@ -26,6 +27,7 @@ def write_chain(directory, sign=1, code=64):
     half = 0.5 * post.measure.tone_cycles(time, f_tone, step_hz, at, ramp)
     lo = np.sin(2 * math.pi * half)
     vout = sign * 0.8e-3 * (1 - np.exp(-np.clip(time - at, 0, None) / 80e-9))
+    vout = vout + tail * np.exp(-(time - 0.5e-6) / 130e-9)
     rows = np.column_stack([time, lo, vout])
     np.savetxt(directory / post.WAVE, rows, header="time lo vout", comments=" ")
 
@@ -42,6 +44,20 @@ def test_chain_figures(tmp_path, capsys):
     assert abs(result["step_mv"] - 0.8) < 0.02
     assert abs(result["gain_mv_per_mhz"] - 0.8) < 0.02
     assert abs(result["centre_error_mhz"] - 1.2) < 1e-6
+
+
+def test_chain_settled_before_the_step(tmp_path, capsys):
+    write_chain(tmp_path)
+    assert post.main(["chain", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["settling_pct"] < 1e-6
+
+
+def test_chain_start_up_tail_before_the_step(tmp_path, capsys):
+    # 0.2 mV at 0.5 us, 130 ns: 0.2 x 130 / 200 x (e^-2.538 - e^-4.077) mV = 8.064 uV
+    # over 0.83 to 1.03 us, 1.018% of the 0.792 mV step that it leaves
+    write_chain(tmp_path, tail=0.2e-3)
+    assert post.main(["chain", "--dir", str(tmp_path)]) == 0
+    assert figures(capsys.readouterr().out)["settling_pct"] == pytest.approx(1.018, rel=2e-3)
 
 
 def test_chain_wrong_sign_reads_negative(tmp_path, capsys):
