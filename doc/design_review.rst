@@ -166,3 +166,43 @@ The changed plan was reviewed once more by hand calculation against the budgets.
      - The typical column of the budget did not follow from its own lines.
      - SNR taken at the highest pole, and the noise budget at 36 nV/rtHz for 1.2 mV/MHz.
      - Baseband bench and row fm_gain.
+
+4. Findings on the plan for demodulation and the additions
+==========================================================
+
+The signed-off design meets every row of the specification but cannot demodulate 1 Mb/s GFSK, so the plan was revised for a quiet phase detector, a held lock range and the calibration search, and reviewed once more against the datasheet and the design failures. The table below keeps those findings. The calibration search and the held lock range are not built yet, so their findings name the part that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 30
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R25
+     - high
+     - The ring's measured phase compression of about 1.9 was counted as a lever on the FM-to-AM gain, but an ideal divide-by-two Adler ring reads 2 in the model's terms, because the mixer sees twice the divider's phase. Without that lever, every other one at its top estimate leaves a front-end SNR of 1.7 at tt and 1.0 at ss_hot.
+     - The lever is struck, and the model calls the ratio the ring's phase division. The quiet phase detector must come from the mixer. The folded PMOS pair was tried and lost A (design failures, section 4.12), so the switching mixer is planned with its budget (Lirlock switching mixer plan), and the front-end SNR stands open.
+     - Model test test_ideal_divide_by_two_ring_reads_a_phase_division_of_2. The ber bench prints 3.56 A sin(theta) / L beside the model's and the chain's gain at every corner, and the front-end SNR. The baseband bench prints each source's share and its density referred to the RF pair's gates. The SNR of 2 is not met at any corner (open item).
+   * - R26
+     - high
+     - A lock-range window of 42 to 75 MHz cannot hold, because ff_cold and ss_cold differ by 2.14 in range per volt at M15's gate and a share of iinj cannot move gm15 / I15 in weak inversion.
+     - The injection strength is to be held against process and temperature, for 45 to 80 MHz at every corner with a ratio of 1.75 or less.
+     - Not covered yet. The held injection and the lock-edge sweep at the ss and ff crossings, printing the range per mV at M15's gate, come with the next change of the ring (open item lock_range_budget).
+   * - R27
+     - high
+     - A calibration search that counts the ring while the RF path is live ties on a tone on air, and can stop 21 to 37 MHz off at -50 dBm.
+     - The LNA's bias is off while the search runs and comes back at done.
+     - Not covered yet. The calibration search is not built; its whole-circuit run with a -50 dBm tone 10 MHz off the channel comes with it.
+   * - R28
+     - medium
+     - CAL_DONE could not report a failure (an end code, no prescaler edge, or a count off target), and a DC-coupled differential prescaler gets no edge from lop and lon.
+     - An error pin beside done, and a prescaler on one AC-coupled, self-biased LO output, rated at 2.2 GHz at every corner.
+     - Not covered yet. The logic bench cases and the prescaler deck come with the calibration search.
+   * - R29
+     - medium
+     - The 4.5 MHz centring budget was not met by the search as written at ff_cold, where the step near 2.44 GHz is 8.6 MHz.
+     - Longer final windows for 0.25 MHz resolution, and the step between neighbouring codes held to 8.5 MHz or less.
+     - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The 8.5 MHz step and the logic bench over all 40 channels come with the next change of the ring and the calibration search.

@@ -162,12 +162,8 @@ def tone_phase_at_lo(time, lo, f_tone, start, stop, lag_deg):
 
 def baseband_run():
     _, figures = simulate("baseband", "bench/model/baseband.spice")
-    return need(figures, "noise_rms_v", "baseband"), need(figures, "pole_hz", "baseband")
-
-
-def density_run():
-    _, figures = simulate("density", "bench/model/density.spice")
-    return need(figures, "noise_density_v_rthz", "density")
+    return (need(figures, "noise_rms_v", "baseband"), need(figures, "pole_hz", "baseband"),
+            need(figures, "noise_density_v_rthz", "baseband"))
 
 
 def ring_shape(time, ring, start, stop):
@@ -326,8 +322,7 @@ def parameters_from(core, code):
     emf_to_rf, lag_deg, nf_db = front_run()
     psi = tone_phase_at_lo(*core.pop("edges"), lag_deg)
     amplitude = emf_to_rf * model.emf_amplitude(core["core_dbm"])
-    noise_rms_v, pole_hz = baseband_run()
-    density = density_run()
+    noise_rms_v, pole_hz, density = baseband_run()
     f_ring, ring_range, slope_range, ring_tone, shape = ring_run(code, amplitude)
     a_per_volt, psi_peak = mixer_run(pole_hz, shape, amplitude)
     parameters = model.Parameters(

@@ -1,4 +1,4 @@
-Model baseband run: mixer noise through the low-pass, and its pole
+Model baseband run: mixer noise density, its rms through the low-pass, and the pole
 * ============================================================================
 * baseband.spice   baseband noise and low-pass pole at OUTP - OUTN
 * ============================================================================
@@ -33,6 +33,13 @@ itest   outn     outp    dc 0 ac 0
 * This is an estimate. ngspice has no periodic noise analysis, so the mixer
 * is taken at its operating point with the LO stopped, as in the baseband bench.
 .control
+* density over the baseband bench's band, so it reads as its noise_nv_rthz
+noise v(outp, outn) vsource lin 91 100e3 1e6 1
+setplot previous
+* sum() is shadowed by a function of the kit's models, so mean() is used
+let noise_density_v_rthz = sqrt(mean(onoise_spectrum^2))
+print noise_density_v_rthz
+
 noise v(outp, outn) vsource dec 20 10e3 100e6
 let noise_rms_v = onoise_total
 print noise_rms_v
