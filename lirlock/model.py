@@ -313,6 +313,27 @@ def demodulate(parameters, power_dbm, offset_hz, bits):
     return np.interp(centres[inside], time, filtered), bits[inside]
 
 
+def gfsk_output(parameters, power_dbm, offset_hz, bits, steps_per_bit=STEPS_PER_BIT):
+    """Noiseless filtered OUTP - OUTN for a bit sequence, at the end of each frequency step.
+
+    The same chain as demodulate, returned whole so that an eye can be read at any phase.
+    Time runs from the first bit's start, and the front end starts settled at offset_hz.
+    """
+    _, deviation, dt = gfsk_deviation(bits, steps_per_bit=steps_per_bit)
+
+    # The lags start from the unmodulated tone, held over one step before the first bit
+    deviation = np.concatenate(([0.0], deviation))
+    range_hz = lock_range(parameters, power_dbm)
+    ratio = 2 * (offset_hz + deviation) / range_hz
+    if np.max(np.abs(ratio)) >= 1:
+        raise ModelError(f"the deviation leaves the {range_hz / 1e6:.1f} MHz lock range")
+    amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
+    corner = tracking_corner(parameters, power_dbm, offset_hz)
+    phase = lag(np.arcsin(ratio) / compression(parameters), corner, dt)
+    filtered = lag(amplitude * np.cos(centre_theta(parameters) + 2 * phase), parameters.pole_hz, dt)
+    return np.arange(len(filtered)) * dt, filtered
+
+
 def bit_error_rate(parameters, power_dbm, offset_hz):
     """BER of 1 Mb/s GFSK sampled at the bit centre against the mean, PRBS7 twice.
 

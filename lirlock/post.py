@@ -7,6 +7,9 @@ import math
 import os
 import sys
 
+import numpy as np
+
+from lirlock import gfsk
 from lirlock import measure
 
 RECORD = "record.txt"
@@ -142,7 +145,40 @@ def edge(directory):
     emit("edge_mhz", (f_in - field(record, "f2_code_hz")) / 1e6)
 
 
-BENCHES = {"chain": chain, "lock": lock, "leak": leak, "edge": edge}
+def gfsk_eye(directory):
+    record, wave = load(directory)
+    centring(record)
+    if "vout" not in wave:
+        raise measure.MeasureError(f"{WAVE} has no column vout")
+    start, bit = field(record, "start_s"), field(record, "bit_s")
+    if not (math.isclose(start, gfsk.START_S, rel_tol=1e-9) and math.isclose(bit, gfsk.BIT_S, rel_tol=1e-9)):
+        raise measure.MeasureError(
+            f"the deck's pattern from {start * 1e6:g} us at {bit * 1e6:g} us a bit is not the stimulus file's")
+    if field(record, "power_dbm") != gfsk.POWER_DBM:
+        raise measure.MeasureError(f"the deck's tone of {field(record, 'power_dbm'):g} dBm is not the model's")
+    time = wave["time"]
+    f_tone = field(record, "f_tone_hz")
+
+    def tone(moment):
+        return f_tone * np.asarray(moment, dtype=float) + gfsk.phase_cycles(moment, start=start)
+
+    locked = measure.lock_time(time, wave["lo"], tone, start)
+    emit("lock_time_ns", locked * 1e9)
+    if start - locked < SETTLE_S:
+        raise measure.MeasureError(
+            f"the pattern starts {(start - locked) * 1e9:.0f} ns after lock, "
+            f"under the {SETTLE_S * 1e9:.0f} ns that the slow filter needs")
+    emit("drift_cycles", measure.drift_cycles(time, wave["lo"], tone))
+
+    result = gfsk.eye(time, wave["vout"], gfsk.PATTERN, gfsk.JUDGED, start, bit)
+    emit("eye_mv", result["eye"] * 1e3)
+    emit("swing_mv", result["swing"] * 1e3)
+    emit("polarity", result["polarity"])
+    emit("sample_ns", result["phase"] * 1e9)
+    emit("max_step_ps", field(record, "max_step_s") * 1e12)
+
+
+BENCHES = {"chain": chain, "lock": lock, "leak": leak, "edge": edge, "gfsk": gfsk_eye}
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ import sys
 
 import numpy as np
 
-from lirlock import measure, model, post
+from lirlock import gfsk, measure, model, post
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
@@ -358,6 +358,13 @@ def model_bench():
     emit("step_transistor_mv", transistor * 1e3)
     emit("step_model_mv", predicted * 1e3)
     emit("step_error_db", model.step_error_db(predicted, transistor))
+
+    # Eye of the gfsk bench's pattern, whose tone sits at the code's centre as the chain's does
+    eye = gfsk.model_eye(parameters, gfsk.POWER_DBM, parameters.core_offset_hz)
+    emit("model_eye_mv", eye["eye"] * 1e3)
+    emit("model_swing_mv", eye["swing"] * 1e3)
+    emit("model_polarity", eye["polarity"])
+    emit("model_sample_ns", eye["phase"] * 1e9)
 
 
 def ber_bench():
