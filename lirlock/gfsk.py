@@ -23,6 +23,7 @@ POWER_DBM = -55.0
 BIT_S = 1 / model.BIT_RATE
 STEPS_PER_BIT = 64
 PHASES_PER_BIT = 200
+AVERAGE_LO_PERIODS = 16
 STIMULUS = "bench/gfsk_phase.spice"
 SOURCE = "gfsk_phase"
 
@@ -32,10 +33,10 @@ def symbols(pattern=PATTERN):
     return np.array([1.0 if bit else -1.0 for bit in pattern])
 
 
-def stop_s(pattern=PATTERN, judged=JUDGED, start=START_S):
-    """End of the last judged bit, where the run can end."""
-    last = range(len(pattern))[judged][-1]
-    return start + (last + 1) * BIT_S
+def judged_span(pattern=PATTERN, judged=JUDGED, start=START_S):
+    """Start of the first judged bit and end of the last, where the run can end."""
+    index = range(len(pattern))[judged]
+    return start + index[0] * BIT_S, start + (index[-1] + 1) * BIT_S
 
 
 # ----------------------------------------------------------------------------
@@ -79,11 +80,20 @@ def stimulus_text(pattern=PATTERN, start=START_S):
 # Eye
 # ----------------------------------------------------------------------------
 
-def eye(time, signal, pattern, judged, start, bit_s=BIT_S, phases=PHASES_PER_BIT):
+def running_mean(time, signal, instants, span_s):
+    """Mean of signal over span_s centred on each instant, cut short at the run's ends."""
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (signal[1:] + signal[:-1]) * np.diff(time))))
+    low = np.clip(instants - span_s / 2, time[0], time[-1])
+    high = np.clip(instants + span_s / 2, time[0], time[-1])
+    return (np.interp(high, time, integral) - np.interp(low, time, integral)) / (high - low)
+
+
+def eye(time, signal, pattern, judged, start, bit_s=BIT_S, phases=PHASES_PER_BIT, average_s=0.0):
     """Eye of a demodulated pattern at the sampling phase that opens it most.
 
     Each judged bit is sampled at start + k bit_s + phase, for phases across one
-    bit. The opening is the smallest one less the largest zero with a rising
+    bit, as the mean over average_s about that instant where average_s is given.
+    The opening is the smallest one less the largest zero with a rising
     frequency as a one. Where the inverted sense opens wider, that phase is taken,
     the polarity is -1, and the opening and swing print negative.
     """
@@ -93,6 +103,8 @@ def eye(time, signal, pattern, judged, start, bit_s=BIT_S, phases=PHASES_PER_BIT
         raise measure.MeasureError("eye needs matching time and signal arrays")
     if not np.all(np.isfinite(signal)) or np.any(np.diff(time) <= 0):
         raise measure.MeasureError("eye needs a finite signal on rising time")
+    if not 0 <= average_s < bit_s / 10:
+        raise measure.MeasureError(f"an average over {average_s * 1e9:g} ns is no sample of a bit")
     bits = np.asarray(pattern)[judged]
     index = np.arange(len(pattern))[judged]
     if not np.all((bits == 0) | (bits == 1)):
@@ -107,7 +119,10 @@ def eye(time, signal, pattern, judged, start, bit_s=BIT_S, phases=PHASES_PER_BIT
 
     offsets = np.arange(phases) * bit_s / phases
     instants = start + index[:, None] * bit_s + offsets[None, :]
-    samples = np.interp(instants, time, signal)
+    if average_s > 0:
+        samples = running_mean(time, signal, instants, average_s)
+    else:
+        samples = np.interp(instants, time, signal)
     ones, zeros = samples[bits == 1], samples[bits == 0]
     rising = ones.min(axis=0) - zeros.max(axis=0)
     falling = zeros.min(axis=0) - ones.max(axis=0)
@@ -118,6 +133,17 @@ def eye(time, signal, pattern, judged, start, bit_s=BIT_S, phases=PHASES_PER_BIT
         "polarity": 1 if rising[best] >= falling[best] else -1,
         "phase": float(offsets[best]),
     }
+
+
+def ripple(time, signal, start, stop, average_s):
+    """Peak-to-peak of what the running mean over average_s removes between start and stop."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2 or average_s <= 0:
+        raise measure.MeasureError("ripple needs samples and a positive span")
+    rest = signal[inside] - running_mean(time, signal, time[inside], average_s)
+    return float(np.ptp(rest))
 
 
 def model_eye(parameters, power_dbm, offset_hz, pattern=PATTERN, judged=JUDGED):

@@ -170,11 +170,18 @@ def gfsk_eye(directory):
             f"under the {SETTLE_S * 1e9:.0f} ns that the slow filter needs")
     emit("drift_cycles", measure.drift_cycles(time, wave["lo"], tone))
 
-    result = gfsk.eye(time, wave["vout"], gfsk.PATTERN, gfsk.JUDGED, start, bit)
+    # The RC low-pass leaves the LO and its harmonics at OUTP - OUTN at a few tenths
+    # of a mV, which point samples alias into the eye, so each sample is a mean over
+    # whole LO periods. The point-sampled eye and the ripple are printed beside it.
+    average = gfsk.AVERAGE_LO_PERIODS / (f_tone / 2)
+    result = gfsk.eye(time, wave["vout"], gfsk.PATTERN, gfsk.JUDGED, start, bit, average_s=average)
+    point = gfsk.eye(time, wave["vout"], gfsk.PATTERN, gfsk.JUDGED, start, bit)
     emit("eye_mv", result["eye"] * 1e3)
     emit("swing_mv", result["swing"] * 1e3)
     emit("polarity", result["polarity"])
     emit("sample_ns", result["phase"] * 1e9)
+    emit("eye_point_mv", point["eye"] * 1e3)
+    emit("ripple_mv", gfsk.ripple(time, wave["vout"], *gfsk.judged_span(start=start), average) * 1e3)
     emit("max_step_ps", field(record, "max_step_s") * 1e12)
 
 

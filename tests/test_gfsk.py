@@ -107,6 +107,29 @@ def test_inverted_output_prints_a_negative_eye():
     assert result["swing"] < -1.5e-3
 
 
+def test_average_over_whole_periods_removes_a_carrier_ripple():
+    # 1 mV at the LO and 0.5 mV at twice it on the levels, as the RC leaves them.
+    # The LO is no multiple of the bit rate, so each bit sees the ripple at another phase.
+    period = 1 / 1.2203e9
+
+    def carrier(time):
+        return 1e-3 * np.sin(2 * math.pi * time / period + 0.3) + 0.5e-3 * np.sin(4 * math.pi * time / period)
+
+    time, signal = windowed(levels_of(ONES, ZEROS), step=25e-12)
+    point = gfsk.eye(time, signal + carrier(time), PATTERN, JUDGED, 0.0)
+    averaged = gfsk.eye(time, signal + carrier(time), PATTERN, JUDGED, 0.0, average_s=16 * period)
+    assert averaged["eye"] == pytest.approx(1.3e-3, rel=5e-3)
+    assert point["eye"] < 0.5 * averaged["eye"]
+    expected = np.ptp(carrier(np.linspace(0.0, period, 10001)))
+    assert gfsk.ripple(time, signal + carrier(time), 1e-6, 9e-6, 16 * period) == pytest.approx(expected, rel=0.05)
+
+
+def test_average_longer_than_a_tenth_of_a_bit_fails():
+    time, signal = windowed(levels_of(ONES, ZEROS))
+    with pytest.raises(measure.MeasureError, match="average"):
+        gfsk.eye(time, signal, PATTERN, JUDGED, 0.0, average_s=0.2 * BIT)
+
+
 def test_short_run_fails():
     time, signal = windowed(levels_of(ONES, ZEROS))
     inside = time < 8.5 * BIT
@@ -229,7 +252,7 @@ def write_gfsk(directory, levels_mv, start=gfsk.START_S, sample=40e-12):
         "max_step_s": 8e-12,
     }
     (directory / post.RECORD).write_text("".join(f"{name} = {value!r}\n" for name, value in lines.items()))
-    stop = gfsk.stop_s()
+    stop = gfsk.judged_span()[1]
     time = np.arange(0.0, stop + sample / 2, sample)
     lo = np.sin(math.pi * (f_tone * time + gfsk.phase_cycles(time)))
     coarse, vout = windowed(np.array(levels_mv) * 1e-3, start=start)
