@@ -333,24 +333,35 @@ def lag(signal, corner_hz, dt):
     return out
 
 
-def demodulate(parameters, power_dbm, offset_hz, bits, slicer_hz=None):
-    """Filtered OUTP - OUTN at each bit centre for a bit sequence.
+def front_end_output(parameters, power_dbm, offset_hz, deviation, dt):
+    """Filtered OUTP - OUTN for a deviation sequence, and the ring's tracking corner.
 
     The ring's phase follows its locked phase through a lag at the tracking
-    corner, the mixer takes A cos(theta + 2 phi), and the low-pass follows, then
-    the slicer's pole if given. Each bit is sampled at its centre plus the lags' delay.
+    corner, the mixer takes A cos(theta + 2 phi), and the low-pass follows.
+    None where the deviation leaves the lock range.
     """
-    time, deviation, dt = gfsk_deviation(bits)
     range_hz = lock_range(parameters, power_dbm)
     amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
     ratio = 2 * (offset_hz + deviation) / range_hz
     if np.max(np.abs(ratio)) >= 1:
-        return None
+        return None, None
     settled = np.arcsin(ratio) / phase_division(parameters)
     corner = tracking_corner(parameters, power_dbm, offset_hz)
     phase = lag(settled, corner, dt)
     raw = amplitude * np.cos(centre_theta(parameters) + 2 * phase)
-    filtered = lag(raw, parameters.pole_hz, dt)
+    return lag(raw, parameters.pole_hz, dt), corner
+
+
+def demodulate(parameters, power_dbm, offset_hz, bits, slicer_hz=None):
+    """Filtered OUTP - OUTN at each bit centre for a bit sequence.
+
+    The slicer's pole follows the front end's if given. Each bit is sampled at
+    its centre plus the lags' delay.
+    """
+    time, deviation, dt = gfsk_deviation(bits)
+    filtered, corner = front_end_output(parameters, power_dbm, offset_hz, deviation, dt)
+    if filtered is None:
+        return None
     delay = 1 / (2 * math.pi * parameters.pole_hz) + 1 / (2 * math.pi * corner)
     if slicer_hz is not None:
         filtered = lag(filtered, slicer_hz, dt)
@@ -381,14 +392,9 @@ def gfsk_output(parameters, power_dbm, offset_hz, bits, steps_per_bit=STEPS_PER_
 
     # The lags start from the unmodulated tone, held over one step before the first bit
     deviation = np.concatenate(([0.0], deviation))
-    range_hz = lock_range(parameters, power_dbm)
-    ratio = 2 * (offset_hz + deviation) / range_hz
-    if np.max(np.abs(ratio)) >= 1:
-        raise ModelError(f"the deviation leaves the {range_hz / 1e6:.1f} MHz lock range")
-    amplitude = parameters.a_per_volt * tone_at_rf(parameters, power_dbm)
-    corner = tracking_corner(parameters, power_dbm, offset_hz)
-    phase = lag(np.arcsin(ratio) / phase_division(parameters), corner, dt)
-    filtered = lag(amplitude * np.cos(centre_theta(parameters) + 2 * phase), parameters.pole_hz, dt)
+    filtered, _ = front_end_output(parameters, power_dbm, offset_hz, deviation, dt)
+    if filtered is None:
+        raise ModelError(f"the deviation leaves the {lock_range(parameters, power_dbm) / 1e6:.1f} MHz lock range")
     return np.arange(len(filtered)) * dt, filtered
 
 
