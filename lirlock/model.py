@@ -317,7 +317,10 @@ def gfsk_deviation(bits, steps_per_bit=STEPS_PER_BIT, bit_rate=BIT_RATE, bt=BT, 
     pulse = 0.5 * (erf((offsets + period / 2) / scale) - erf((offsets - period / 2) / scale))
     impulses = np.zeros(len(bits) * steps_per_bit)
     impulses[steps_per_bit // 2::steps_per_bit] = bits
-    deviation = mod_index * bit_rate / 2 * np.convolve(impulses, pulse, mode="same")
+    # Centred slice of the full convolution, whose "same" mode returns the pulse's
+    # length when the pattern is shorter than the pulse
+    span = 4 * steps_per_bit
+    deviation = mod_index * bit_rate / 2 * np.convolve(impulses, pulse)[span:span + len(impulses)]
     time = (np.arange(len(impulses)) + 0.5) * dt
     return time, deviation, dt
 

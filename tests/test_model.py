@@ -196,6 +196,15 @@ def test_gfsk_deviation_peaks_at_250_khz():
     assert deviation[len(time) // 2] == pytest.approx(250e3, rel=1e-3)
 
 
+def test_gfsk_deviation_of_a_pattern_shorter_than_the_pulse():
+    long_time, long_deviation, _ = model.gfsk_deviation(np.array([0, 0, 0, 0, 1, -1, 1, 0, 0, 0, 0]))
+    time, deviation, _ = model.gfsk_deviation(np.array([1, -1, 1]))
+    assert len(deviation) == len(time) == 3 * model.STEPS_PER_BIT
+    middle = slice(4 * model.STEPS_PER_BIT, 7 * model.STEPS_PER_BIT)
+    assert np.allclose(deviation, long_deviation[middle])
+    assert deviation[len(time) // 2] < 0 < deviation[model.STEPS_PER_BIT // 2]
+
+
 def test_detector_with_little_noise_makes_no_errors():
     assert model.bit_error_rate(hand_worked(noise_rms_v=1e-9), -50, 0.0) < 1e-12
 
