@@ -45,14 +45,14 @@ layout:
 typical: venv netlists layout
 	signoff sim signoff/lirlock.toml chain --corner tt
 
-# The whole circuit's long runs take six cores from the start, and the
-# other configurations share the last two, so no short run waits behind them
+# The whole circuit's long runs take seven cores from the start, and the
+# other configurations share the last one, so no short run waits behind them
 test: venv netlists layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs; \
-	signoff run signoff/lirlock.toml -j 6 > build/logs/lirlock.txt 2>&1 & whole=$$!; \
+	signoff run signoff/lirlock.toml -j 7 > build/logs/lirlock.txt 2>&1 & whole=$$!; \
 	status=0; \
-	for config in $(CONFIGS); do signoff run $$config -j 2 || status=1; done; \
+	for config in $(CONFIGS); do signoff run $$config -j 1 || status=1; done; \
 	wait $$whole || status=1; \
 	cat build/logs/lirlock.txt; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
