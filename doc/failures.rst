@@ -249,4 +249,13 @@ Each failure met in design is kept here with its cause and its fix, by block.
    A .param value cannot be read in the control language, so the mixer and ring runs read an undefined amplitude and stopped. The values that the control block needs are also given as .csparam.
 
 8.7 Step read low at the slow corners
-   Set beside the model, the chain's FM-to-AM gain at ss_hot and ss_cold came out 3.4 and 2.4 dB under the model's. The output there is still settling from start-up in the window before the step (0.14 mV left at ss_hot), because the bias settles more slowly than the filter's eight time constants allow for, so the window means read the step 15 to 18% low. The row's minimum is met either way, so the chain bench keeps its windows, and the datasheet gives the settled step of the same run beside it.
+   Set beside the model, the chain's FM-to-AM gain at ss_hot and ss_cold came out 3.4 and 2.4 dB under the model's. The output there is still settling from start-up in the window before the step (0.14 mV left at ss_hot), because the bias settles more slowly than the filter's eight time constants allow for, so the window means read the step 15 to 18% low. The mixer's bias settles with a time constant of about 130 ns at ss_hot after the supply ramp, and the window before the step (1.0 to 1.2 us) still held a start-up tail of 21% of the step at ss_hot and 13% at ss_cold. The chain now steps at 1.6 us, which leaves 0.58% and 0.28%, and the tail left in that window is printed and held to 2% of the step (rows chain_settling and model_settling). The model's step then lies within 0.9 dB of the chain's at every corner.
+
+8.8 Ring's phase fit biased for a divide-by-two ring
+   The ring run's three-point fit took a sine of the divider's own phase, where a divide-by-two ring locks with a sine of twice it, so an ideal divide-by-two ring read a phase division of 1.958 instead of 2 and the drawn ring 1.908 instead of 1.960 at tt. The fit now takes the sine of twice the divider's phase, with a known-answer test on an integrated ideal ring. The model's step fell by about 2.6%, and its error against the transistors at tt from 0.67 to 0.41 dB.
+
+8.9 LO ripple in the GFSK eye
+   The single 2 MHz pole leaves about 0.28 mV peak to peak of the LO and its harmonics at OUTP - OUTN at tt, about three quarters of the 0.37 mV eye, so single-point samples read an eye set by the carrier's phase in each bit. The eye extractor averages each sample over 16 LO periods, and the single-point eye and the ripple are printed beside it. The data slicer's post-detection low-pass must remove the ripple before its decision.
+
+8.10 Model's GFSK output started from a modulated state
+   The model's deviation cuts off the first bit's Gaussian pulse, so its first step already held about half the peak deviation, and the model's lags started settled there, while the transistors start from the unmodulated tone. The model's GFSK output now holds one step of zero deviation before the first bit. The deviation also lost its pattern's length for patterns shorter than the pulse (nine bits), which a full convolution and a centred slice now keep.
