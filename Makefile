@@ -10,7 +10,6 @@ XSCHEM  := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memo
 NETLIST := $(CELLS:%=build/%.spice)
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
-CONFIGS := $(filter-out %.limits.toml signoff/lirlock.toml,$(wildcard signoff/*.toml))
 
 # signoff starts the benches' python3, so the environment's comes first on PATH
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -45,16 +44,21 @@ layout:
 typical: venv netlists layout
 	signoff sim signoff/lirlock.toml chain --corner tt
 
-# The whole circuit's long runs take seven cores from the start, and the
-# other configurations share the last one, so no short run waits behind them
+# The whole circuit's long runs take six cores from the start and the GFSK
+# pattern, the longest run, two, so that neither waits behind the short ones
+LONG    := signoff/lirlock.toml signoff/gfsk.toml
+CONFIGS := $(filter-out %.limits.toml $(LONG),$(wildcard signoff/*.toml))
+
 test: venv netlists layout
 	$(PYTHON) -m pytest -q tests
 	@mkdir -p build/logs; \
-	signoff run signoff/lirlock.toml -j 7 > build/logs/lirlock.txt 2>&1 & whole=$$!; \
+	signoff run signoff/lirlock.toml -j 6 > build/logs/lirlock.txt 2>&1 & whole=$$!; \
+	signoff run signoff/gfsk.toml -j 2 > build/logs/gfsk.txt 2>&1 & pattern=$$!; \
 	status=0; \
 	for config in $(CONFIGS); do signoff run $$config -j 1 || status=1; done; \
+	wait $$pattern || status=1; \
 	wait $$whole || status=1; \
-	cat build/logs/lirlock.txt; \
+	cat build/logs/gfsk.txt build/logs/lirlock.txt; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
