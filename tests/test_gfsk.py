@@ -11,6 +11,8 @@ import pytest
 
 from lirlock import gfsk, measure, model, post
 
+import test_model
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 BIT = 1e-6
@@ -189,13 +191,8 @@ def test_phase_is_flat_before_the_pattern():
 # ----------------------------------------------------------------------------
 
 def hand_worked(**changes):
-    """22.5 MHz of lock range and 16.9 mV of A at -55 dBm, theta of 270 degrees."""
-    values = dict(
-        f_ring_hz=1.22e9, ring_lock_range_hz=40e6, ring_slope_range_hz=40e6, ring_tone_v=10e-3,
-        emf_to_rf=5.0, nf_db=3.0, a_per_volt=3.0, psi_peak_deg=0.0, psi_deg=270.0,
-        core_offset_hz=0.0, core_dbm=-50.0, noise_rms_v=0.1e-3, noise_density_v_rthz=0.1e-6, pole_hz=1e9)
-    values.update(changes)
-    return model.Parameters(**values)
+    """22.5 MHz of lock range and 16.9 mV of A at -55 dBm, theta of 270 degrees, no low-pass to speak of."""
+    return test_model.hand_worked(**{"pole_hz": 1e9, **changes})
 
 
 def level(parameters, deviation_hz):
