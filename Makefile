@@ -76,12 +76,15 @@ lock-edges: netlists layout
 	signoff sim bench/block/chain.toml lock_edges --corner ff_cold --at direction=-1,1 --at start_mhz=50 \
 	  -j 2 --out build/lock_edges_ff | tee -a build/lock_edges.txt
 
-# Datasheet curves from the front sweep, a whole sign-off run of signoff/lirlock.toml
-# (RUN, its folder) and the lock-edge printout, outside CI
-RUN ?= build/signoff/lirlock
+# Datasheet curves from the front sweep, whole sign-off runs of signoff/lirlock.toml
+# (RUN, its folder) and signoff/gfsk.toml (GFSK), and the lock-edge printout where
+# make lock-edges has left one, outside CI
+RUN  ?= build/signoff/lirlock
+GFSK ?= build/signoff/gfsk
 plots: venv netlists layout
 	signoff sim bench/block/front.toml front_sweep --corner tt,ss_hot,ss_cold,ff_cold -j 4 --out build/front_sweep
-	$(PYTHON) doc/plots/plots.py --run $(RUN) --front build/front_sweep --edges build/lock_edges.txt
+	$(PYTHON) doc/plots/plots.py --run $(RUN) --gfsk $(GFSK) --front build/front_sweep \
+	  $(if $(wildcard build/lock_edges.txt),--edges build/lock_edges.txt)
 	$${PYTHON_EXE:-python3} doc/plots/layout_png.py
 
 clean:

@@ -375,47 +375,59 @@ The noise figure of the LNA and balun is made of the shares of the output noise 
      - 3.82 dB
      - 3.12 dB
 
-The baseband noise at OUTP - OUTN is an estimate from .noise at the operating point with the LO stopped, because ngspice has no periodic noise analysis. Its shares from 100 kHz to 1 MHz are given in the following table (baseband bench of the project's design configuration, schematic mixer).
+The baseband noise at OUTP - OUTN is an estimate from .noise at the operating point with the LO stopped, because ngspice has no periodic noise analysis. Its sources from 100 kHz to 1 MHz are given in the following table, each as its share of the output noise power and as its density referred to the RF pair's differential gate voltage (baseband bench of the project's design configuration, schematic mixer, in the sign-off run of section 4). The gain from the pair's gates to the output is read from the gate feeds' own 4kTR, which sits wholly on the gates at baseband.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
-   * - Source
+   * - Source, share and at the gates
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
    * - RF pair M5 and M6, all
-     - 74.5%
-     - 68.9%
-     - 74.6%
-     - 80.5%
+     - 74.5%, 27.2 nV/rtHz
+     - 68.9%, 26.9 nV/rtHz
+     - 74.6%, 26.7 nV/rtHz
+     - 80.5%, 27.6 nV/rtHz
    * - of which flicker
-     - 71.2%
-     - 64.9%
-     - 72.0%
-     - 78.0%
+     - 71.2%, 26.5 nV/rtHz
+     - 64.9%, 26.0 nV/rtHz
+     - 72.0%, 26.2 nV/rtHz
+     - 78.0%, 27.1 nV/rtHz
    * - RF pair gate feeds
-     - 24.7%
-     - 30.0%
-     - 24.3%
-     - 18.9%
-   * - Loads, filter resistors and doubler
-     - 0.2%
-     - 0.2%
-     - 0.1%
-     - 0.2%
-   * - Density
-     - 302 nV/rtHz
-     - 309 nV/rtHz
-     - 330 nV/rtHz
-     - 282 nV/rtHz
+     - 24.7%, 15.9 nV/rtHz
+     - 30.0%, 18.1 nV/rtHz
+     - 24.3%, 15.6 nV/rtHz
+     - 18.9%, 13.6 nV/rtHz
+   * - Loads RL
+     - 0.17%, 1.30 nV/rtHz
+     - 0.19%, 1.42 nV/rtHz
+     - 0.11%, 1.07 nV/rtHz
+     - 0.14%, 1.18 nV/rtHz
+   * - Filter resistors, doubler and tail
+     - 0.03%, 0.57 nV/rtHz
+     - 0.04%, 0.65 nV/rtHz
+     - 0.02%, 0.49 nV/rtHz
+     - 0.03%, 0.51 nV/rtHz
+   * - Gain from the gates to OUTP - OUTN
+     - 9.42
+     - 9.34
+     - 10.45
+     - 9.02
+   * - Density at OUTP - OUTN, and at the gates
+     - 302 nV/rtHz, 31.7 nV/rtHz
+     - 309 nV/rtHz, 32.6 nV/rtHz
+     - 330 nV/rtHz, 31.1 nV/rtHz
+     - 282 nV/rtHz, 30.8 nV/rtHz
    * - Through the low-pass, 10 kHz to 100 MHz
      - 465 uV
      - 473 uV
      - 500 uV
      - 439 uV
+
+The RF pair's flicker noise referred to its own gates is 26 to 27 nV/rtHz at every corner, against about 4 mV of differential RF at the gates at -55 dBm, and the pair passes its gate noise at gm RL but the RF only at gm RL times half the tail's 2f depth. A front-end SNR of 2 at tt asks for about 2.8 nV/rtHz at the output per mV of A, against 25 for this mixer. The folded PMOS pair was 2.4 times quieter per mV of A but lost 2.4 to 5 times of A (design failures, section 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan).
 
 5.2 Lock and demodulation
 -------------------------
@@ -601,7 +613,7 @@ The chain model (lirlock/model.py) predicts the lock range, the baseband step an
      - Gain and phase from the source EMF to rf, noise figure of LNA and balun
    * - baseband
      - Whole circuit, .noise at OUTP - OUTN with the LO stopped (estimate), AC of a differential test current
-     - Mixer noise through the low-pass from 10 kHz to 100 MHz, low-pass pole
+     - Mixer noise density from 100 kHz to 1 MHz and through the low-pass from 10 kHz to 100 MHz, low-pass pole
    * - ring
      - ring_div, div_balun and bias_dac at the chosen code, the tone at rf's level on the injection pin
      - Free-running frequency, locked phase at the centre and 8 MHz either side, both lock edges under 200 MHz/us ramps, the ring node's levels and edges
@@ -612,9 +624,9 @@ The chain model (lirlock/model.py) predicts the lock range, the baseband step an
      - Whole circuit with the code search, then a -55 dBm tone at the code's centre
      - Code, centring error, phase of the tone at the LO's edges (theta)
 
-The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The ring's locked phase does not follow a sine characteristic. Its slope at the centre is that of a sine with a range about 1.9 times the edges', because the tail injection acts only near the first stage's falling edge, so the model divides Adler's locked phase by that measured ratio. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi.
+The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi. The model divides Adler's phase asin(2 offset / range) by the ring's phase division, the ratio of the range that the locked phase's slope at the centre gives to the range between the edges. The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring reads exactly 2, and the FM-to-AM gain is then 3.56 A sin(theta) / L at -55 dBm with L the -50 dBm range. The drawn ring reads 1.94 to 1.96, slightly steeper than the ideal ring, because the tail injection acts only near the first stage's falling edge.
 
-The BER is computed for 1 Mb/s GFSK with BT 0.5 and h 0.5 over PRBS7 data. The ring's phase follows its locked phase through a first-order lag at its tracking corner, the output passes the measured pole, and each bit is sampled at its centre, delayed by both lags, against the mean of the samples. The noise at the sampler is the mixer's baseband noise (an estimate) plus the input noise carried through the lock, whose phase part is high-passed at the tracking corner. The carrier sits at 2.44 GHz, so it lies off the lock centre by the centring error that the corner's own code search leaves, and a deviation that leaves the lock range counts as a BER of 0.5.
+The front-end SNR is 0.8 G x 0.25 MHz (the deviation of h 0.5 at 1 Mb/s, with 0.8 for the Gaussian filter's intersymbol loss) over the rms noise at OUTP - OUTN through a 2.5 MHz pole, whose noise bandwidth is 3.93 MHz, which gives 0.101 G / e_n with G in mV/MHz and e_n in uV/rtHz. The BER is computed for 1 Mb/s GFSK with BT 0.5 and h 0.5 over PRBS7 data. The ring's phase follows its locked phase through a first-order lag at its tracking corner, the output passes the measured pole, and each bit is sampled at its centre, delayed by both lags, against the mean of the samples. The noise at the sampler is the mixer's baseband noise (an estimate) plus the input noise carried through the lock, whose phase part is high-passed at the tracking corner. The carrier sits at 2.44 GHz, so it lies off the lock centre by the centring error that the corner's own code search leaves, and a deviation that leaves the lock range counts as a BER of 0.5. A second detector adds the data slicer's planned post-detection pole at 0.7 MHz before the same sampler, with the mixer's noise density taken over both poles' noise bandwidth. It is labelled planned, because the slicer is not built, and the stretch row sensitivity takes the front end's own figure. The model also gives the noiseless output for the gfsk bench's bit pattern, read by the same eye extractor as the transistors' (section 4.3).
 
 8. Crossings and lock edges
 ===========================

@@ -231,7 +231,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
 ========
 
 8.1 Ring's locked phase is not a sine
-   Adler's relation gives the lock edges and the phase slope at the centre from one injection strength. The drawn ring at 10 mV of drive moves its locked phase by only 7.5 degrees for 8 MHz at the input, which a sine characteristic would give with a range of 122 MHz, while its edges lie 63 MHz apart. The tail injection acts only near the first stage's falling edge, so the phase is steep at the centre and saturates well before 90 degrees. The model keeps Adler's range from the edges and divides the locked phase by the measured ratio of the two ranges, which it calls the ring's compression.
+   Adler's relation gives the lock edges and the phase slope at the centre from one injection strength. The drawn ring at 10 mV of drive moves its locked phase by only 7.5 degrees for 8 MHz at the input, which a sine characteristic would give with a range of 122 MHz, while its edges lie 63 MHz apart. The tail injection acts only near the first stage's falling edge, so the phase is steep at the centre and saturates well before 90 degrees. The model keeps Adler's range from the edges and divides the locked phase by the measured ratio of the two ranges, which it calls the ring's phase division (an ideal divide-by-two ring reads 2, section 8.8).
 
 8.2 Swept lock edges read late
    The ring run sweeps the tone at 200 MHz/us to find both edges in one short transient, and at that rate the slip detector reads each edge 6 to 10 MHz late. Each reading is taken back to a static edge by running the model's own phase equation under the same ramp and threshold.

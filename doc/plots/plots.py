@@ -180,6 +180,7 @@ def step(run, out):
 def main():
     parser = argparse.ArgumentParser(description="Datasheet curves from named runs.")
     parser.add_argument("--run", required=True, help="sign-off run folder of signoff/lirlock.toml")
+    parser.add_argument("--gfsk", required=True, help="sign-off run folder of signoff/gfsk.toml")
     parser.add_argument("--front", help="run folder of the front_sweep bench")
     parser.add_argument("--edges", help="printout of make lock-edges")
     parser.add_argument("--out", default=os.path.dirname(os.path.abspath(__file__)))
@@ -194,7 +195,7 @@ def main():
         print("lock_range.png not made: no lock-edge printout given")
     ber(args.run, args.out)
     step(args.run, args.out)
-    eye(args.run, args.out)
+    eye(args.gfsk, args.out)
 
 
 if __name__ == "__main__":

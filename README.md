@@ -93,17 +93,17 @@ At ff_cold the divider held lock to the end of a sweep started 10 MHz out, so th
 
 ## 6. Use
 
-The design builds and runs from the repository's root.
+The design builds and runs from the repository's root. `make` and `make test` do all the set-up on a fresh machine that carries the tools below: the Makefile makes its own Python environment in build/venv from requirements.txt and puts it first on PATH for everything it starts, the benches' Python included.
 
 | Command | What it does |
 | --- | --- |
-| `make` | Netlists every leaf cell with xschem, draws the core cells with Magic and runs the whole circuit at the typical corner, printing lock (drift_cycles) and the demodulated step (step_mv) |
-| `make test` | What CI runs: pytest, then `signoff run` whole on each configuration in signoff/, then the open items of signoff/pending |
+| `make` | Makes the Python environment, netlists every leaf cell with xschem, draws the core cells with Magic and runs the whole circuit at the typical corner, printing lock (drift_cycles) and the demodulated step (step_mv) |
+| `make test` | What CI runs: pytest, then `signoff run` whole on each configuration in signoff/ (the whole circuit and the GFSK pattern start first, beside the others), then the open items of signoff/pending |
 | `make crossings` | Each block's shortest bench at the sixteen crossings |
 | `make lock-edges` | Both edges of the -50 dBm lock range at each locked corner |
-| `make plots RUN=DIR` | The datasheet's curves from the sign-off run in DIR (build/signoff/lirlock by default), a front-end sweep and the lock-edge printout |
+| `make plots RUN=DIR GFSK=DIR` | The datasheet's curves from the sign-off runs of signoff/lirlock.toml and signoff/gfsk.toml in those folders (build/signoff/lirlock and build/signoff/gfsk by default), a front-end sweep and, where `make lock-edges` has left it, the lock-edge printout |
 
-The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with numpy, pytest and matplotlib (pinned in requirements.txt), the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
+The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with its venv module, the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which runs the benches at every corner and holds each figure to the specification. The Python packages numpy, pytest and matplotlib are pinned in requirements.txt. Only a run whose last line is SIGNOFF PASS is signed off. While items stand in signoff/pending, the verdict is SIGNOFF OPEN.
 
 ## 7. Run time
 
