@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The same run of commit c5f5f44 gave every one of them again, to the printed digit. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
@@ -180,10 +180,10 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
      - lock
    * - FM-to-AM gain after the filter, 1 MHz step at -55 dBm
      - 0.3 mV/MHz min
-     - 0.87
-     - 0.64
-     - 0.79
-     - 0.51
+     - 0.88
+     - 0.77
+     - 0.89
+     - 0.50
      - chain
    * - Whole-circuit lock at -55 dBm, worst 200 ns drift
      - 0.05 cycles max
@@ -194,7 +194,7 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
      - chain
    * - Baseband step for +1 MHz, right sign (tt only)
      - 0.3 mV min
-     - 0.87 mV
+     - 0.88 mV
      -
      -
      -
@@ -269,14 +269,14 @@ The model's figures come from the command benches model and ber of the same run,
      - Run
    * - Model step against the transistors, 1 MHz at -55 dBm (tt only)
      - 2 dB max
-     - 0.67 dB
+     - 0.41 dB
      -
      -
      -
      - model
    * - Model step and transistor step at tt
      -
-     - 0.935 / 0.866 mV
+     - 0.907 / 0.866 mV
      -
      -
      -
@@ -288,29 +288,57 @@ The model's figures come from the command benches model and ber of the same run,
      - **none**
      - **none**
      - ber
-   * - BER at -60 / -40 dBm
+   * - BER at -60 / -40 dBm, front end alone
      -
-     - 0.33 / 0.32
-     - 0.32 / 0.32
-     - 0.31 / 0.32
+     - 0.33 / 0.33
+     - 0.34 / 0.34
+     - 0.32 / 0.33
      - 0.40 / 0.40
      - ber
+   * - BER at -60 / -40 dBm behind the slicer's planned 0.7 MHz pole (planned block)
+     -
+     - 0.25 / 0.24
+     - 0.26 / 0.26
+     - 0.23 / 0.24
+     - 0.35 / 0.35
+     - ber
+   * - Front-end SNR, 0.101 G / e_n (project)
+     - 2 min
+     - **0.30**
+     - **0.27**
+     - **0.30**
+     - **0.16**
+     - ber
+   * - Model step at the chain's conditions against the chain's step (project)
+     - 2 dB max
+     - 0.29 dB
+     - 0.87 dB
+     - 0.85 dB
+     - -0.44 dB
+     - ber, chain
+   * - GFSK eye at -55 dBm, model / transistors (tt only, project)
+     - 2 dB max
+     - 0.382 / 0.372 mV (0.23 dB)
+     -
+     -
+     -
+     - gfsk configuration
    * - Lock range at -50 dBm
      -
-     - 60.8 MHz
-     - 36.4 MHz
-     - 50.5 MHz
+     - 61.0 MHz
+     - 36.8 MHz
+     - 50.7 MHz
      - 131.2 MHz
      - ber
    * - FM-to-AM gain at -55 dBm, at the corner's centring error
      - 0.3 mV/MHz min (transistor row)
-     - 0.93
-     - 0.95
-     - 1.05
+     - 0.90
+     - 0.85
+     - 1.00
      - 0.48
      - ber
 
-No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets. The model's FM-to-AM gain is the slope at the carrier's own offset. At tt and ff_cold it lies within 0.6 dB of the chain's figure in section 4.2, and at ss_hot and ss_cold it lies 3.4 and 2.4 dB above it. At those two corners the chain's output is still settling from start-up in the window before the step, so its window means read the step 15 to 18% low, and the settled step of the same run (0.78 and 0.90 mV) leaves 1.7 and 1.3 dB.
+No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, with or without the slicer's planned pole, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets, so the front-end SNR is 0.16 to 0.30 against 2 and stands open. The model's FM-to-AM gain is the slope at the carrier's own offset, and it lies within 0.6 dB of the chain's figure in section 4.2 at every corner now that the chain's window before its step has settled (start-up tail 0.58% of the step or less, row chain_settling). The step error rows compare the model's step at the chain's own conditions with the chain's. The GFSK eye comes from the configuration signoff/gfsk.toml of the same run, whose whole-circuit run at tt takes a fixed 1 Mb/s pattern (bits 10101110001010, the middle twelve judged) at -55 dBm, with each sample a mean over 16 LO periods.
 
 5. Budgets
 ==========
@@ -459,24 +487,24 @@ The lock range and the FM-to-AM gain are built up block by block in the followin
      - 100, 2426 MHz
      - 24, 2409 MHz
    * - Ring lock range at the -55 dBm tone, from the edges
-     - 34.0 MHz
-     - 20.4 MHz
-     - 28.2 MHz
+     - 34.1 MHz
+     - 20.6 MHz
+     - 28.4 MHz
      - 72.8 MHz
    * - Adler range that the centre's phase slope gives
-     - 64.8 MHz
-     - 36.0 MHz
-     - 53.1 MHz
-     - 140.5 MHz
-   * - Compression of the locked phase
-     - 1.91
-     - 1.77
-     - 1.88
-     - 1.93
+     - 66.8 MHz
+     - 40.1 MHz
+     - 55.5 MHz
+     - 141.1 MHz
+   * - Phase division of the locked phase (2 for an ideal divide-by-two ring)
+     - 1.960
+     - 1.947
+     - 1.956
+     - 1.936
    * - Lock range at -50 dBm, model / transistors swept
-     - 60.8 / 64.2 MHz
-     - 36.4 / 40.5 MHz
-     - 50.5 / 53.8 MHz
+     - 61.0 / 64.2 MHz
+     - 36.8 / 40.5 MHz
+     - 50.7 / 53.8 MHz
      - 131.2 / **136.0** MHz
    * - Mixer amplitude A per volt of tone at rf
      - 2.91
@@ -493,18 +521,28 @@ The lock range and the FM-to-AM gain are built up block by block in the followin
      - 268 deg
      - 261 deg
      - 242 deg
+   * - FM-to-AM gain at -55 dBm, 3.56 A sin(theta) / L
+     - 0.885
+     - 0.824
+     - 0.953
+     - 0.461
    * - FM-to-AM gain at -55 dBm, model / transistors
-     - 0.93 / 0.87
-     - 0.95 / 0.64
-     - 1.05 / 0.79
-     - 0.48 / 0.51
+     - 0.90 / 0.88
+     - 0.85 / 0.77
+     - 1.00 / 0.89
+     - 0.48 / 0.50
+   * - Mixer noise density at OUTP - OUTN, 100 kHz to 1 MHz (estimate, extracted mixer)
+     - 310 nV/rtHz
+     - 311 nV/rtHz
+     - 332 nV/rtHz
+     - 295 nV/rtHz
    * - Baseband noise through the low-pass (estimate, extracted mixer) and pole
      - 470 uV, 1.62 MHz
      - 469 uV, 1.51 MHz
      - 497 uV, 1.55 MHz
      - 453 uV, 1.87 MHz
 
-The model's lock ranges lie 3.3 to 4.8 MHz under the swept ones, which read each edge about 2 MHz late. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the compression set the FM-to-AM gain together with A and theta.
+The model's lock ranges lie 3.1 to 4.8 MHz under the swept ones, which read each edge about 2 MHz late. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the phase division set the FM-to-AM gain together with A and theta.
 
 5.3 Power
 ---------
@@ -715,7 +753,7 @@ The LO leakage row was run on ten fixed-seed mismatch samples at tt with the ext
 10. Curves
 ==========
 
-The curves are made by doc/plots/plots.py (`make plots`) from the sign-off run above, a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners, and the lock-edge printout. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
+The curves are made by doc/plots/plots.py (`make plots`). The BER, step and GFSK curves come from the sign-off run of commit a83a29d (its whole-circuit and GFSK configurations), and S11 and noise figure from a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners on the same circuits. The lock-range curve was made from the sign-off run of commit e3eb0d2 and the lock-edge sweeps of section 8, on the same circuits, and was not made again, because the lock edges were not swept again. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
 
 .. figure:: plots/s11_nf.png
 
@@ -723,7 +761,7 @@ The curves are made by doc/plots/plots.py (`make plots`) from the sign-off run a
 
 .. figure:: plots/lock_range.png
 
-   Lock range against input power, the model's curve with the transistors' swept points at -50 dBm.
+   Lock range against input power, the model's curve with the transistors' swept points at -50 dBm (run of commit e3eb0d2).
 
 .. figure:: plots/baseband_step.png
 
@@ -731,7 +769,11 @@ The curves are made by doc/plots/plots.py (`make plots`) from the sign-off run a
 
 .. figure:: plots/ber.png
 
-   BER of 1 Mb/s GFSK against input power (model, with the mixer's noise an estimate).
+   BER of 1 Mb/s GFSK against input power, for the front end alone and behind the data slicer's planned 0.7 MHz pole (model, with the mixer's noise an estimate, and the slicer a planned block).
+
+.. figure:: plots/gfsk_eye.png
+
+   OUTP - OUTN of the whole circuit at tt for the gfsk bench's pattern at -55 dBm (extracted core, means over 16 LO periods), with the model's output for the same bits and the sampling instants.
 
 .. figure:: plots/ring_div.png
 
@@ -750,12 +792,12 @@ The curves are made by doc/plots/plots.py (`make plots`) from the sign-off run a
 
 The following items are not met. All but the last stand in signoff/pending, which CI prints, with their best figures. The stretch rows of the last item gate nothing, and sign-off prints them at every run.
 
-- The baseband noise is 282 to 330 nV/rtHz (estimate) against a budget of 36, so the demodulated SNR is about 0.45 and the model's BER has a floor of 0.3 to 0.4 at every input level. The RF pair's flicker noise is two thirds of it, and three recorded reworks of the mixer left it over ten times the budget. A change of mixer architecture is needed.
+- The front-end SNR is 0.16 (ff_cold) to 0.30 (ss_cold) against 2, so the model's BER has a floor of 0.32 to 0.40 for the front end alone and 0.23 to 0.35 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built.
 - Code 0 puts twice the free-running frequency at 2.461 GHz at the crossings ff_hot_low and ff_hot_low_x and at 2.385 and 2.365 GHz at ff_hot_high_x and ff_hot_high, above the project's 2.35 GHz, so at the first two no code centres the ring. The four locked corners are met.
 - The -50 dBm lock range is 136.0 MHz at ff_cold against the budget's ceiling of 90 MHz, and 64.2 MHz at tt against 65 to 75, because nothing holds the LNA gain or the injection device's gm against temperature.
 - The sigma of the ring frequency at code 64 under mismatch is 2.6% against a budget of 1.3%, although every sample finds a centring code.
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
 - The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
-- The clean-clone CI run takes 39 to 46 minutes against the aim of 30 minutes, since the model's benches were added.
+- The clean-clone CI run takes 53 min 33 s against the aim of 45 minutes, because sign-off starts the model and ber runs, whose rows come last, 34 to 36 minutes into the run.
 - Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.

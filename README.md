@@ -17,24 +17,31 @@ Lirlock is a 2.4 GHz injection-locked GFSK demodulator front end in SKY130, for 
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows from the sign-off run of commit e3eb0d2 (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner.
+The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows and the project's demodulation rows from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner.
 
-| Row | Specification | Worst figure | Corner | Source |
+| Row | Limit | Worst figure | Corner | Source |
 | --- | --- | --- | --- | --- |
 | S11, 2.40 to 2.48 GHz | at most -10 dB | -16.3 dB | ff_cold | schematic |
 | Noise figure, LNA and balun | at most 6 dB | 5.01 dB | ss_hot | schematic |
 | Lock at the code's centre +-15 MHz, -50 dBm | at most 0.05 cycles of drift | 0.0011 | ss_hot | extracted core |
-| FM-to-AM gain, -55 dBm | at least 0.3 mV/MHz | 0.51 mV/MHz | ff_cold | extracted core |
+| FM-to-AM gain, -55 dBm | at least 0.3 mV/MHz | 0.50 mV/MHz | ff_cold | extracted core |
 | Whole-circuit lock at -55 dBm | at most 0.05 cycles of drift | 0.0080 | ss_hot | extracted core |
-| Baseband step for +1 MHz, right sign | at least 0.3 mV | 0.87 mV | tt only | extracted core |
+| Baseband step for +1 MHz, right sign | at least 0.3 mV | 0.88 mV | tt only | extracted core |
 | LO leakage into 50 ohm | at most -55 dBm | -92.6 dBm | tt | extracted core |
 | LO leakage, 10 mismatch samples | at most -55 dBm | -92.03 dBm | tt | extracted core |
 | Power at 1.8 V and 27 C | at most 12 mW | 4.87 mW | ff_cold | extracted core |
-| Model step against the transistors | at most 2 dB | 0.67 dB | tt only | model |
-| Drift at a fixed code, -20 to 70 C (stretch) | at most 3% | **6.3% (missed)** | ss_hot, ss_cold | extracted core |
+| Model step against the transistors | at most 2 dB | 0.41 dB | tt only | model |
+| Drift at a fixed code, -20 to 70 C (stretch) | at most 3% | **6.3% (missed)** | ss_hot | extracted core |
 | Sensitivity for a BER of 1e-3 (stretch) | at most -60 dBm | **none from -80 to -40 dBm (missed)** | every corner | model |
+| Front-end SNR, 0.101 G / e_n (project) | at least 2 | **0.16 (missed)** | ff_cold | model, mixer noise an estimate |
+| Baseband noise, 100 kHz to 1 MHz (project) | at most 36 nV/rtHz | **330 nV/rtHz (missed)** | ss_cold | schematic mixer, estimate |
+| Model step against the chain's, every corner (project) | within 2 dB | 0.87 dB | ss_hot | model and extracted core |
+| Start-up tail before the chain's step (project) | at most 2% of the step | 0.58% | ss_hot | extracted core |
+| GFSK eye, model against the transistors (project) | within 2 dB | 0.23 dB | tt only | model and extracted core |
 
-That run ended SIGNOFF PASS for the whole circuit (signoff/lirlock.toml, every binding row met at every corner and both planted circuit faults caught) and for each drawn cell, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml), whose baseband noise and span at two crossings stand in signoff/pending. CI prints that list, which holds every item still missed, each with its best figure and the attempts made.
+That run ended SIGNOFF OPEN for the whole circuit (signoff/lirlock.toml) only on the front-end SNR, whose item stands in signoff/pending, with every row of the specification met at every corner and both planted circuit faults caught. It ended SIGNOFF PASS for the GFSK configuration (signoff/gfsk.toml) and for each drawn cell, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml), whose baseband noise and span at two crossings stand in signoff/pending. CI prints that list, which holds every item still missed, each with its best figure and the attempts made.
+
+The front end demodulates a GFSK pattern through the transistors (section 4), but it cannot yet receive data, because the mixer's own baseband noise is three to six times the signal at every input level (section 4.1).
 
 ## 2. Drawn cells
 
@@ -55,20 +62,42 @@ The ring nodes carry about 6 fF of wiring each, twice the schematic's estimate, 
 
 Every leaf cell is an xschem sheet drawn with its devices placed by function and wired along the signal path, the loops and the local bias, with labels only for ports, supplies, nets that cross the sheet and the internal nets that the benches probe. Each cell also has a symbol (xschem/NAME.sym) whose pins follow the subcircuit's port order, so a user can place it in a sheet of their own. The sheets were redrawn from earlier grid sheets that had a label on every pin and no wire. The netlists that xschem writes from the drawn sheets were compared with those of the grid sheets (commit 4477bd7) after joining continuation lines, dropping comment lines and sorting, and they are identical for all six cells. LVS of the three drawn cells still matches, and each symbol, placed in a scratch sheet and netlisted, lists its nets in the subcircuit's order. The devices of ring_div and bias_dac are written in another order than before, and ngspice draws mismatch in device order, so the ten fixed-seed mismatch samples now fall differently from those of earlier runs (-92.03 to -94.03 dBm of leakage against -91.96 to -93.72 before).
 
-## 4. Model
+## 4. Model and demodulation
 
-The chain model (lirlock/model.py) takes Adler's lock range, the block gains, the noise figure and the mixer's baseband noise (an estimate) from block runs at the same corner, made by the command benches model and ber through the netlists that sign-off gives them (lirlock/runs.py, bench/model/). Its method is described in section 7 of the datasheet. At tt its baseband step for a 1 MHz step at -55 dBm is 0.935 mV against the transistors' 0.866 mV from a whole-circuit run inside the same bench, an error of 0.67 dB (row model_agreement, at most 2 dB).
+The chain model (lirlock/model.py) takes Adler's lock range, the block gains, the noise figure and the mixer's baseband noise (an estimate) from block runs at the same corner, made by the command benches model and ber through the netlists that sign-off gives them (lirlock/runs.py, bench/model/). Its method is described in section 7 of the datasheet. The model divides Adler's locked phase by the ring's phase division, which an ideal divide-by-two ring reads as exactly 2 and the drawn ring as 1.94 to 1.96. At tt its step for +1 MHz at -55 dBm is 0.907 mV against the transistors' 0.866 mV from a whole-circuit run inside the same bench, an error of 0.41 dB (row model_agreement, at most 2 dB). The chain bench steps at 1.6 us, once the start-up tail before its step has fallen under 0.6% of the step at every corner, and the model's step at the chain's own conditions is held within 2 dB of the chain's at every corner, as the following table shows (chain and ber benches of the run above).
+
+| Corner | Chain step | Model step | Difference | 3.56 A sin(theta) / L | Phase division |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.877 mV | 0.907 mV | 0.29 dB | 0.885 mV/MHz | 1.960 |
+| ss_hot | 0.766 mV | 0.847 mV | 0.87 dB | 0.824 mV/MHz | 1.947 |
+| ss_cold | 0.888 mV | 0.979 mV | 0.85 dB | 0.953 mV/MHz | 1.956 |
+| ff_cold | 0.504 mV | 0.480 mV | -0.44 dB | 0.461 mV/MHz | 1.936 |
+
+The gfsk bench (signoff/gfsk.toml) runs the whole circuit at tt, after its code search, with a fixed 1 Mb/s GFSK pattern (BT 0.5, h 0.5, bits 10101110001010, the middle twelve judged) at -55 dBm as a PWL phase on the tone, noiseless. Its eye at the best sampling instant is 0.372 mV with a swing of 0.395 mV and the right polarity, each sample a mean over 16 LO periods, because the single pole leaves 0.28 mV of LO ripple at OUTP - OUTN. The model's eye for the same bits is 0.382 mV, 0.23 dB above it. The run holds an 8 ps step and took 43 minutes. A run of the same deck at 4 ps, outside CI on the same circuits, moved the eye by 0.19%.
 
 The model's -50 dBm lock range is compared with the swept edges of the whole circuit in the following table (ber bench of the run above, and `make lock-edges` as in section 5).
 
 | Corner | Model | Transistors, swept | Difference |
 | --- | --- | --- | --- |
-| tt | 60.8 MHz | 64.2 MHz | -3.4 MHz |
-| ss_hot | 36.4 MHz | 40.5 MHz | -4.1 MHz |
-| ss_cold | 50.5 MHz | 53.8 MHz | -3.3 MHz |
+| tt | 61.0 MHz | 64.2 MHz | -3.2 MHz |
+| ss_hot | 36.8 MHz | 40.5 MHz | -3.7 MHz |
+| ss_cold | 50.7 MHz | 53.8 MHz | -3.1 MHz |
 | ff_cold | 131.2 MHz | 136.0 MHz | -4.8 MHz |
 
-The swept edges read about 2 MHz late each, so the transistors' ranges are about 4 MHz wide of the static range. The demodulated BER has a floor of 0.30 to 0.40 at every input level, because the mixer's baseband noise (about 470 uV rms through the low-pass) is over twice the 0.2 mV that a 250 kHz deviation gives, and both the gain and the lock range grow with the tone. The stretch row sensitivity is therefore missed at every corner, and the bench prints its figure as infinite.
+The swept edges read about 2 MHz late each, so the transistors' ranges are about 4 MHz wide of the static range.
+
+### 4.1 Front-end SNR
+
+The front end can demodulate only where its SNR, 0.101 G / e_n with G the FM-to-AM gain in mV/MHz and e_n the mixer's baseband noise density in uV/rtHz, is 2 or more. The following table gives it at each corner (ber bench of the run above, the model's G and the noise from the same run, an estimate), with the BER floor of the front end alone and behind the data slicer's planned 0.7 MHz pole.
+
+| Corner | G | e_n | SNR | BER at -60 / -40 dBm, front end alone | Behind the planned slicer pole |
+| --- | --- | --- | --- | --- | --- |
+| tt | 0.90 mV/MHz | 310 nV/rtHz | 0.30 | 0.33 / 0.33 | 0.25 / 0.24 |
+| ss_hot | 0.85 mV/MHz | 311 nV/rtHz | 0.27 | 0.34 / 0.34 | 0.26 / 0.26 |
+| ss_cold | 1.00 mV/MHz | 332 nV/rtHz | 0.30 | 0.32 / 0.33 | 0.23 / 0.24 |
+| ff_cold | 0.48 mV/MHz | 295 nV/rtHz | 0.16 | 0.40 / 0.40 | 0.35 / 0.35 |
+
+The mixer's RF pair passes its own gate noise to the output at gm RL but the RF only at gm RL times half the tail's 2f depth, and its flicker noise is 65 to 78% of e_n (26 to 27 nV/rtHz referred to its gates, against about 4 mV of differential RF there at -55 dBm). Both A and the lock range grow with the tone, so no input level beats the floor. A folded PMOS pair was tried first and was 2.4 times quieter per mV of A, but it lost 2.4 to 5 times of A, which would take the FM-to-AM gain at ff_cold under the specification's 0.3 mV/MHz (Lirlock design failures, section 4.12), so it was not kept. The switching mixer that moves the RF device's baseband noise to 2.44 GHz is written up with its budget and a first trial (Lirlock switching mixer plan), and is not built. Its budget reaches about 3.1 nV/rtHz per mV of A against the 2.8 that an SNR of 2 at tt asks for, and its margin rests on the 2f drive at its switches.
 
 ## 5. Crossings and lock edges
 
@@ -107,20 +136,20 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with its venv mo
 
 ## 7. Run time
 
-The CI run of commit c5f5f44, in a clean clone with nothing else on the machine, took 39 min 46 s (2386 s) of wall time on 8 cores, against the 30 minutes that CI aims at, and its benches ran for about 244 CPU-minutes. It gave every figure of the run of commit e3eb0d2 that the tables quote, to the printed digit. Two later quiet runs with the same figures, of commits 18aa18e and 4859050, took 39 min 12 s and 46 min 3 s, so the wall time also varies with the machine. That earlier run took 45 min 39 s, because other simulations shared the machine for part of it. Before the model's benches were added, three clean-clone runs took 25 min 26 s, 27 min 29 s and 30 min 10 s. The model bench and the four ber runs start only after the lock, chain and leak runs, and the model bench repeats a whole-circuit run of the chain's length, so they add about 10 to 15 minutes to the end of the run. The time of each bench in the run of commit c5f5f44, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit a83a29d, in a clean clone with nothing else on the machine, took 53 min 33 s of wall time on 8 cores and 331 CPU-minutes, against the 45 minutes that CI aims at, which is a miss. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core. Sign-off starts the whole circuit's runs in the order of its rows, so the model bench and the four ber runs, whose rows come last, started only 34 to 36 minutes in, and the whole circuit's configuration ended at 53 minutes while the GFSK configuration had ended at 45. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
-| model (command: chain run, ring, mixer, front and baseband runs) | 15.1 min | 1 |
-| chain | 12.3 to 12.9 min | 4 |
-| lock (one offset) | 9.7 to 10.5 min | 8 |
-| ber (command: core run with its search, ring, mixer, front and baseband runs) | 8.1 to 8.6 min | 4 |
-| leak | 3.3 to 4.1 min | 4 and 10 samples |
-| power | 2.0 to 2.1 min | 4 |
-| drift | 1.1 to 1.3 min | 4 |
-| span | about 30 s | 9 |
-| ring_div's own row | 3 to 4 s | 3 |
-| s11, noise, baseband, shm and div_balun rows, planted faults | a few seconds each | 4 or 3 each |
+| gfsk (whole circuit, 13 us of GFSK at an 8 ps step) | 43 min | 1 |
+| model (command: chain run, ring, mixer, front and baseband runs) | 18.4 min | 2 (whole circuit and GFSK configurations) |
+| chain | 13.4 to 14.3 min | 4 |
+| lock (one offset) | 8.6 to 12.2 min | 8 |
+| ber (command: core run with its search, ring, mixer, front and baseband runs) | 9.4 to 10.1 min | 4 |
+| leak | 3.7 to 4.3 min | 4 and 10 samples |
+| power | 2.2 to 2.3 min | 4 |
+| drift | about 1.1 min | 4 |
+| span, baseband and the drawn cells' own rows | seconds to half a minute each | 9, 4 and 3 each |
+| s11, noise and the planted faults | a few seconds each | 4 each |
 | lock_edges (outside CI) | about 16 min | |
 
-The code search runs in one transient that is paused at each code, has its code pins moved and is resumed, and every deck saves only its plotted vectors after its own reset, so a run holds 0.15 to 0.33 GB (Lirlock design failures, sections 6.7 and 6.8). The model's ring and mixer runs use an 8 ps step, twice the chain's, and the mixer run extrapolates each window's settled value, which halves its length (design failures 8.3).
+The chain bench steps at 1.6 us instead of 1.2 us, which added about 18% to its runs. The code search runs in one transient that is paused at each code, has its code pins moved and is resumed, and every deck saves only its plotted vectors after its own reset, so a run holds 0.15 to 0.33 GB (Lirlock design failures, sections 6.7 and 6.8). The model's ring and mixer runs use an 8 ps step, twice the chain's, and the mixer run extrapolates each window's settled value, which halves its length (design failures 8.3).
