@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every transistor figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The model's figures moved slightly, because its ring fit now takes twice the divider's phase (Lirlock design failures, section 8.8). The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
