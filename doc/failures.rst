@@ -92,7 +92,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    b. Pair W 20, L 0.25, source mirror from a 40 uA reference: 5.19 mV and 59.9 nV/rtHz (11.5 per mV). Pair W 80: 4.00 mV and 65.4 nV/rtHz (16.3).
    c. Pair W 20, L 0.15: 4.71 mV and 48.8 nV/rtHz (10.4, the best). Pair W 10: 3.86 mV and 48.7 (12.6). 9 kohm feeds: 5.20 mV and 73.0 (14.0). Doubler tail 300 uA with a 450 uA source: 6.36 mV and 71.6 (11.3).
 
-   The pair's flicker fell to 9 to 25% of the noise, and the best trial is 2.4 times quieter per mV of A than the NMOS mixer. A transient of trial b shows why A did not follow: the pair's 2f current is 1.2 times its mean, as intended, but much of it is capacitive current into the pair's gate-source and the source mirror's drain, and the pair runs in moderate inversion at its peaks. A fell by 2.4 to 5 times, so the FM-to-AM gain at ff_cold would fall to about 0.2 mV/MHz, under the specification's 0.3. Scaled from the kept mixer's figures in the same benches (G of 0.88 mV/MHz, e_n of 302 nV/rtHz and an SNR of 0.30 at tt), the best trial (c) would give G of about 0.34 mV/MHz, e_n of about 120 nV/rtHz and an SNR of about 0.7 at tt, and G of about 0.19 mV/MHz at ff_cold. These are estimates from the block runs, not whole-circuit figures. RL cannot rise to make up for it, because the output pole must stay within 1.5 to 2.5 MHz for 0 and 2 pF over the resistor corners, which holds RL plus the filter resistor near 8.4 kohm. The topology was not kept, and the fallback of section 4.13 is written up in the switching mixer plan.
+   The pair's flicker fell to 9 to 25% of the noise, and the best trial is 2.4 times quieter per mV of A than the NMOS mixer. A transient of trial b shows why A did not follow: the pair's 2f current is 1.2 times its mean, as intended, but much of it is capacitive current into the pair's gate-source and the source mirror's drain, and the pair runs in moderate inversion at its peaks. A fell by 2.4 to 5 times, so the FM-to-AM gain at ff_cold would fall to about 0.2 mV/MHz, under the specification's 0.3. Scaled from the kept mixer's figures in the same benches (G of 0.88 mV/MHz, e_n of 302 nV/rtHz and an SNR of 0.30 at tt), the best trial (c) would give G of about 0.34 mV/MHz, e_n of about 48 nV/rtHz and an SNR of about 0.7 at tt, and G of about 0.19 mV/MHz at ff_cold. These are estimates from the block runs, not whole-circuit figures. RL cannot rise to make up for it, because the output pole must stay within 1.5 to 2.5 MHz for 0 and 2 pF over the resistor corners, which holds RL plus the filter resistor near 8.4 kohm. The topology was not kept, and the fallback of section 4.13 is written up in the switching mixer plan.
 
 4.13 Switching mixer trial limited by its 2f drive
    A first trial of the fallback (RF transconductors below a switching quad, driven by the doubler's drain voltage at twice the LO against its own low-passed mean) gave A of 8.28, 14.64 and 5.87 mV at tt, ff_cold and ss_hot, with a 2f swing of only 128 mV at the quad's gates. Wider switches (W 10, L 0.3, to hold their flicker) and 100 uA transconductors cut the swing to 87 mV and A to 6.88, 13.19, 4.50 and 7.12 mV (tt, ff_cold, ss_hot, ss_cold). The doubler's resistive load and the quad's gate capacitance set the 2f swing, and the switches' flicker reaches the output in proportion to the transconductor current over that swing. The LO-stopped .noise of the project's baseband bench holds the quad balanced, where only the switches' noise reaches the output (306 nV/rtHz), so it is no estimate for a switching mixer. Neither trial was kept.
