@@ -39,7 +39,7 @@ The datasheet (doc/datasheet.rst) is the full statement of the design's figures,
 | Start-up tail before the chain's step (project) | at most 2% of the step | 0.58% | ss_hot | extracted core |
 | GFSK eye, model against the transistors (project) | within 2 dB | 0.23 dB | tt only | model and extracted core |
 
-That run ended SIGNOFF OPEN for the whole circuit (signoff/lirlock.toml) only on the front-end SNR, whose item stands in signoff/pending, with every row of the specification met at every corner and both planted circuit faults caught. It ended SIGNOFF PASS for the GFSK configuration (signoff/gfsk.toml) and for each drawn cell, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml), whose baseband noise and span at two crossings stand in signoff/pending. CI prints that list, which holds every item still missed, each with its best figure and the attempts made.
+That run ended SIGNOFF OPEN for the whole circuit (signoff/lirlock.toml) only on the front-end SNR, whose item stands in signoff/pending, with every binding row of the specification met at every corner and both planted circuit faults caught. It ended SIGNOFF PASS for the GFSK configuration (signoff/gfsk.toml) and for each drawn cell, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml), whose baseband noise and span at two crossings stand in signoff/pending. CI prints that list, which holds every item still missed, each with its best figure and the attempts made.
 
 The front end demodulates a GFSK pattern through the transistors (section 4), but it cannot yet receive data, because the mixer's own baseband noise is three to six times the signal at every input level (section 4.1).
 
