@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every transistor figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The model's figures moved slightly, because its ring fit now takes twice the divider's phase (Lirlock design failures, section 8.8). The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit 79553f5 gave every one of them again, to the printed digit. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every transistor figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The model's figures moved slightly, because its ring fit now takes twice the divider's phase (Lirlock design failures, section 8.8). The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
@@ -799,5 +799,5 @@ The following items are not met. All but the last stand in signoff/pending, whic
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
 - The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
-- The clean-clone CI run takes 53 min 33 s against the aim of 45 minutes, because sign-off starts the model and ber runs, whose rows come last, 34 to 36 minutes into the run.
+- The clean-clone CI run takes 53 min 33 s to 54 min 45 s against the aim of 45 minutes, because sign-off starts the model and ber runs, whose rows come last, 34 to 36 minutes into the run.
 - Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.

@@ -17,7 +17,7 @@ Lirlock is a 2.4 GHz injection-locked GFSK demodulator front end in SKY130, for 
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows and the project's demodulation rows from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner.
+The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows and the project's demodulation rows from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner. The same run of commit 79553f5, whose circuits, benches and configurations are those of a83a29d, gave every figure again to the printed digit.
 
 | Row | Limit | Worst figure | Corner | Source |
 | --- | --- | --- | --- | --- |
@@ -136,18 +136,18 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with its venv mo
 
 ## 7. Run time
 
-The CI run of commit a83a29d, in a clean clone with nothing else on the machine, took 53 min 33 s of wall time on 8 cores and 331 CPU-minutes, against the 45 minutes that CI aims at, which is a miss. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core. Sign-off starts the whole circuit's runs in the order of its rows, so the model bench and the four ber runs, whose rows come last, started only 34 to 36 minutes in, and the whole circuit's configuration ended at 53 minutes while the GFSK configuration had ended at 45. The time of each bench in that run, with every core busy and one thread for each ngspice run, is given in the following table.
+The CI run of commit 79553f5, in a clean clone with nothing else on the machine, took 54 min 45 s of wall time on 8 cores and 350 CPU-minutes, against the 45 minutes that CI aims at, which is a miss. The run of commit a83a29d took 53 min 33 s and 331 CPU-minutes. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core. Sign-off starts the whole circuit's runs in the order of its rows, so the model bench and the four ber runs, whose rows come last, started only 34 to 36 minutes in, and the whole circuit's configuration ended last while the GFSK configuration had ended at about 46 minutes. The time of each bench in the run of commit 79553f5, with every core busy and one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
-| gfsk (whole circuit, 13 us of GFSK at an 8 ps step) | 43 min | 1 |
-| model (command: chain run, ring, mixer, front and baseband runs) | 18.4 min | 2 (whole circuit and GFSK configurations) |
-| chain | 13.4 to 14.3 min | 4 |
-| lock (one offset) | 8.6 to 12.2 min | 8 |
-| ber (command: core run with its search, ring, mixer, front and baseband runs) | 9.4 to 10.1 min | 4 |
-| leak | 3.7 to 4.3 min | 4 and 10 samples |
-| power | 2.2 to 2.3 min | 4 |
-| drift | about 1.1 min | 4 |
+| gfsk (whole circuit, 13 us of GFSK at an 8 ps step) | 45.5 min | 1 |
+| model (command: chain run, ring, mixer, front and baseband runs) | 16.9 min | 2 (whole circuit and GFSK configurations) |
+| chain | 16.1 to 16.5 min | 4 |
+| lock (one offset) | 11.2 to 12.2 min | 8 |
+| ber (command: core run with its search, ring, mixer, front and baseband runs) | 9.5 to 9.9 min | 4 |
+| leak | 3.5 to 4.6 min | 4 and 10 samples |
+| power | 2.2 to 2.8 min | 4 |
+| drift | 0.9 to 1.2 min | 4 |
 | span, baseband and the drawn cells' own rows | seconds to half a minute each | 9, 4 and 3 each |
 | s11, noise and the planted faults | a few seconds each | 4 each |
 | lock_edges (outside CI) | about 16 min | |
