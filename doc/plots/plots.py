@@ -5,7 +5,6 @@
 import argparse
 import csv
 import os
-import re
 import sys
 
 import matplotlib
@@ -15,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", ".."))
-from lirlock import gfsk, measure, model, runs  # noqa: E402
+from lirlock import edges, gfsk, measure, model, runs  # noqa: E402
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 COLOURS = {"tt": "black", "ss_hot": "tab:red", "ss_cold": "tab:blue", "ff_cold": "tab:green"}
@@ -63,14 +62,9 @@ def s11_nf(front, out):
 
 
 def lock_edges(path):
-    """Both -50 dBm edges per corner from the lock-edge sweep's printout."""
-    edges = {}
-    pattern = re.compile(r"^lock_edges (\w+) direction=(-?1)\.0\b.*edge_mhz=(-?[\d.]+)")
-    for line in open(path):
-        match = pattern.match(line)
-        if match:
-            edges.setdefault(match.group(1), {})[int(match.group(2))] = float(match.group(3))
-    return {corner: sides[1] - sides[-1] for corner, sides in edges.items() if len(sides) == 2}
+    """-50 dBm lock range per corner from the lock-edge sweep's printout."""
+    with open(path) as handle:
+        return {corner: row["range_mhz"] for corner, row in edges.ranges(*edges.read(handle)).items()}
 
 
 def ber_table(run, corner):
