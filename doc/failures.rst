@@ -31,6 +31,21 @@ Each failure met in design is kept here with its cause and its fix, by block.
 2.6 Resistor-defined bias moved the gain the wrong way
    A mirror whose current rose as the poly resistor fell lowered the gain at the ss corners, which pair with high resistors, and raised it at ff_cold. The LNA's bias is a plain mirror from ib.
 
+2.7 Noise figure over its budget at ss_hot
+   The noise bench gave 5.01 dB at ss_hot on commit 10113ff (budget 5.0 dB, specification 6 dB), with the balun's devices at 20.8% of the output noise. A larger LNA load (2.8) lowers the balun's share, and the figure is now 4.43 dB.
+
+2.8 Load resistor past the cascode's headroom
+   The tone at rf is held by the 190 fF on the rf node rather than by RD. In the front_rf and noise decks at tt and ss_hot (trial netlists not kept), RD of 790 ohm (L 12.5) gave 9.93 mV differential at the mixer pair at tt against 10.03 mV at 650 ohm, and 930 ohm (L 15) gave 7.76 mV with 3.80 dB NF at tt and 4.88 dB at ss_hot, because M2 entered triode. RD was set to 580 ohm (L 9), which leaves M2 0.27 V over Vdsat at ss_hot and costs 2% of the drive against 650 ohm.
+
+2.9 Narrower cascode and more M1 current
+   Trials in the front_rf deck at tt and ff_cold (trial netlists not kept), all with RD of 650 ohm unless stated:
+
+   a. M2 at W 40 with RD of 520 ohm cut the rf node from 201 to 176 fF but left the tone at rf at 7.11 mV against 7.09 mV, and S11 rose from -18.7 to -15.8 dB at tt and to -13.8 dB at ff_cold. M2 at W 60 and 50 gave 10.23 and 10.25 mV at the pair against 10.03 mV, with S11 of -17.5 and -16.7 dB at tt.
+   b. M3 at 9 and 8 fingers (M1 current up by about 11% and 25%) gave 10.42 and 10.68 mV at the pair at tt, and S11 of -13.6 and -12.6 dB at ff_cold.
+   c. M1 at 60 or 66 fingers with C2 cut to hold Ct gave 10.12 to 10.46 mV, and S11 down to -13.0 dB at ff_cold.
+
+   The transconductance of the degenerated stage is set by Ls and the match, so width and current buy little, and the cascode node's pole costs what M2's drain saves. None was kept.
+
 3. RF balun
 ===========
 
@@ -42,6 +57,12 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 3.3 Gain stuck near 2 dB
    With loads near 300 ohm a wider M1 added more capacitance than gm. RD and RS were raised to about 700 and 780 ohm, which gives 2.9 dB.
+
+3.4 Wider or hotter balun
+   The balun's outputs are held by the mixer's gate load, so width adds capacitance at rf and at outn faster than gain. In the front_rf deck at tt (trial netlists not kept), M1 at W 80 and 100 with 0.6 mA gave 9.34 and 8.68 mV at the pair against 10.03 mV at W 60, with phase errors of 7.3 and 12.3 degrees. W 80 at 0.8 mA (replica 1:40) gave 8.68 to 9.39 mV, with phase errors of 7.2 to 20 degrees for C2 from 2x2 to 4.5x4.5. W 40 at 0.58 mA gave 10.41 mV but 0.80 dB imbalance at ss_hot. W 45 with C2 at 4x4 was kept (10.28 mV, 0.67 dB at ss_hot).
+
+3.5 Bias recovery slowed by the LNA's larger DC drop
+   With RD at 580 ohm the rf node falls by about 0.54 V as the LNA starts, against 0.24 V before. Through the 1.8 pF coupling capacitor this pulls the balun's gate down, and the gate recovers through R4 and the replica in about 80 ns. In the power deck at tt (trial netlist not kept) the balun drew 0.44, 0.50 and 0.55 mA over 150 to 200, 200 to 250 and 300 to 350 ns, against 0.54, 0.56 and 0.57 mA on commit 10113ff, and its power read 0.98 mW. C1 was cut to 20x20 (0.8 pF), which gives 0.52, 0.56 and 0.58 mA and costs 2.5% of the drive at the pair (9.89 against 10.14 mV at tt).
 
 4. Subharmonic mixer
 ====================

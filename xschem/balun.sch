@@ -13,15 +13,15 @@ C {devices/opin.sym} 1160 -130 0 0 {name=p3 lab=outn}
 C {devices/ipin.sym} 280 220 0 0 {name=p4 lab=ib}
 C {devices/iopin.sym} 0 -300 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} 0 -260 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -60 3 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 280 -60 3 0 {name=C1 W=20 L=20 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 680 -200 0 0 {name=R1 W=5.73 L=11 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=M1 W=60 L=0.15 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 660 -60 0 0 {name=M1 W=45 L=0.15 nf=30 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 680 100 0 0 {name=R2 W=5.73 L=12.5 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 820 50 0 0 {name=C2 W=4.5 L=4.5 MF=1 model=cap_mim_m3_1 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=M2 W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 820 50 0 0 {name=C2 W=4 L=4 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 450 300 0 0 {name=M2 W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -40,8 +40,8 @@ N 380 -60 470 -60 {lab=gate}
 N 470 -60 640 -60 {lab=gate}
 N 470 -60 470 70 {lab=gate}
 C {devices/lab_wire.sym} 540 -60 0 1 {name=l1 sig_type=std_logic lab=gate}
-T {30x30: 1.8 pF,} 220 -160 0 0 0.2 0.2 {}
-T {0.25 dB coupling loss} 220 -140 0 0 0.2 0.2 {}
+T {20x20: 0.8 pF, 0.5 dB loss, bias} 220 -160 0 0 0.2 0.2 {}
+T {settles 100 ns after the LNA} 220 -140 0 0 0.2 0.2 {}
 N 680 -170 680 -130 {lab=outn}
 N 680 -130 680 -90 {lab=outn}
 N 680 -130 960 -130 {lab=outn}
@@ -57,11 +57,12 @@ C {devices/lab_pin.sym} 680 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 130 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 100 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {700 ohm: 2.9 dB differential gain} 760 -250 0 0 0.2 0.2 {}
-T {W 60u: gm 8.4 mS at 0.6 mA} 780 -80 0 0 0.2 0.2 {}
+T {700 ohm: 2.6 dB differential gain} 760 -250 0 0 0.2 0.2 {}
+T {W 45u: gm 7.4 mS at 0.58 mA,} 780 -100 0 0 0.2 0.2 {}
+T {less load on rf than W 60u} 780 -80 0 0 0.2 0.2 {}
 T {780 ohm: outp amplitude} 660 170 0 0 0.2 0.2 {}
 T {equal to outn} 660 190 0 0 0.2 0.2 {}
-T {4.5x4.5: 40 fF} 820 110 0 0 0.2 0.2 {}
+T {4x4: 32 fF} 820 110 0 0 0.2 0.2 {}
 T {matches the drain pole} 820 130 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 170 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {estimated wire load} 110 20 0 0 0.2 0.2 {}

@@ -23,7 +23,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -220 0 0 {name=M2 W=80 L=0.15 nf=40 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/res_high_po.sym} 1020 -340 0 0 {name=R1 W=5.73 L=3.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1020 -340 0 0 {name=R1 W=5.73 L=9 model=res_high_po spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 120 500 0 1 {name=M4 W=4 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -82,7 +82,8 @@ C {devices/lab_pin.sym} 1000 -340 0 0 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 980 -220 0 0 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1020 -220 0 1 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1020 -60 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {260 ohm: 10 mV at rf for -50 dBm} 1140 -380 0 0 0.2 0.2 {}
+T {580 ohm: rf node set by its 190 fF,} 1140 -400 0 0 0.2 0.2 {}
+T {M2 keeps 0.27 V over Vdsat at ss_hot} 1140 -380 0 0 0.2 0.2 {}
 T {W 80u: leaves M1 0.9 V of Vds} 1140 -240 0 0 0.2 0.2 {}
 T {W 200u: Ct 0.32 pF with C2} 1140 -80 0 0 0.2 0.2 {}
 T {Wire loads, 0.2 fF/um} 1500 -440 0 0 0.2 0.2 {}
