@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 680 -60 0 1 {name=l4 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 130 0 1 {name=l5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 660 100 0 0 {name=l6 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l7 sig_type=std_logic lab=vss}
-T {700 ohm: 2.6 dB differential gain} 760 -250 0 0 0.2 0.2 {}
+T {700 ohm: 2.3 dB differential gain} 760 -250 0 0 0.2 0.2 {}
 T {W 45u: gm 7.4 mS at 0.58 mA,} 780 -100 0 0 0.2 0.2 {}
 T {less load on rf than W 60u} 780 -80 0 0 0.2 0.2 {}
 T {780 ohm: outp amplitude} 660 170 0 0 0.2 0.2 {}
