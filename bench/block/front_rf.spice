@@ -9,7 +9,8 @@ Lirlock RF drive at the mixer pair and at the injection gate
 
 * -55 dBm available from 50 ohm is a 1.12 mV peak EMF
 .param pin_dbm = -55
-.param emf     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin_dbm / 10))}
+.param pin     = {pin_dbm}
+.param emf     = {sqrt(8 * 50 * 1e-3 * pwr(10, pin / 10))}
 
 * ----------------------------------------------------------------------------
 * Source, supply and bias at mid code
