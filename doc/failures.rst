@@ -172,6 +172,15 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.24 Ring not starved at ff and 1.98 V
    With code 0 cut to 18 uA at ff_cold the ring ran no slower (2.27 to 2.38 GHz) and at ff_hot_high it stopped, because below about 24 uA the inverters rather than the starving devices set the edges there. Code 0 at ff_cold is held at 24.3 uA, so code 0 at ff_hot_low (2.461 GHz) and ff_hot_high_x (2.385 GHz) stays above 2.35 GHz. This is open.
 
+5.25 Temperature share in the base with the same slope at every corner
+   At a fixed code the ring speeds up with temperature, by 5.9% at tt, 6.3% at ss and 3.2% at ff_cold from -20 to 70 C (bench drift, bench/block/ring.toml, commit 10113ff), while itune at code 64 stayed within 3% over that range. An lvt copy of the IREF diode beside a smaller M14 in the base (lvt 3.5/4 with M14 at 6.86, then lvt 5/4 with M14 at 4.27) gave a drift of 2.64 and 0.39% at tt, 4.20 and 2.59% at ss_hot and 1.62 and 4.59% at ff_cold (same bench, trial netlists not kept). The share falls by the same number of microamps at every corner, but itune at ff_cold is only 0.7 of that at ss and the ring follows it more steeply there, so ff_cold was corrected 2.3 times as much as ss and no size held both under 3%. It was not kept.
+
+5.26 Trim node that never cut off
+   The share was split off into its own node, where M30 was taken from an lvt copy of the IREF diode, so that at ff and 1.98 V M30 would outrun it and the node would stop feeding the sum. With an NMOS switch gated by vdd the drift was 0.28 and 1.21% at tt, 2.24 and 3.25% at ss_hot and 5.63 and 3.78% at ff_cold (bench drift, trial netlists not kept), and the room frequency fell by 4% at tt and ss. The switch conducts both ways, so M30's excess flowed back into the sum, and the lvt copies of the IREF diode run at about 0.45 V of overdrive and fell into triode at the sum node's 0.4 to 0.5 V at ss. A regular NMOS switch with its gate on IREF then held the node at 0.07 to 0.23 V at ss and tt, which was no better. The share is now copied from dref with about 0.2 V of overdrive, and M33 is an lvt device gated by IREF, which holds the node near 0.2 to 0.3 V and blocks once it rises.
+
+5.27 Trim share that slowed the start
+   With M32 at 8.5/2 and 10/2 the drift was 0.94 and 2.45% at tt, 0.64 and 0.30% at ss_hot and 2.07 and 2.10% at ff_cold (bench drift, trial netlists not kept), and at 8.5/2 the ring drew 199 uA at tt (bench power). At 8.5/2, however, itune at code 0 at tt was 8.9% low 80 ns after the ramp and 1.4% low at 100 ns, against 0.07 and 0.01% before (itune averaged over 10 ns windows, trial deck not kept). M30 pulls the trim node to vdd before dref is up, and at tt M32 exceeds M30 only once dref has nearly settled, which M32's 17 um2 of gate slowed further. At 4.25/1 the start was fast, but the shorter lvt device fell by only 30% over temperature against 38% at L 2. M32 is 8/1.5, which leaves itune within 0.5% of its final value 100 ns after the ramp at codes 0 and 127 at every locked corner, and the drift under 3%.
+
 6. Whole circuit
 ================
 

@@ -16,14 +16,19 @@ C {devices/opin.sym} 1220 -160 0 0 {name=p6 lab=ib_bal}
 C {devices/opin.sym} 1540 -160 0 0 {name=p7 lab=ib_mix}
 C {devices/iopin.sym} -160 -420 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} -160 380 0 1 {name=p9 lab=vss}
-T {M30 and M31 take a share off the base and the unit feed that grows with vdd
+T {M30 and M31 take a share off the trim and the unit feed that grows with vdd
 and at the fast corner, because the ring runs faster there. Their gates sit at vss,
 so the share is a PMOS current that follows no resistor. Gates on the IREF diode
 left them below threshold at every corner but ff_hot_high.
+The trim branch cancels the ring's own rise of 3 to 6% from -20 to 70 C. M32 is an
+lvt copy of the feed diode, in stronger inversion than dref, so its current falls by
+about a third over that range. What it draws beyond M30 joins the sum through M33.
+At ff and 1.98 V, where the ring drifts least, M30 outruns M32, the trim node rises
+and M33 cuts off, so the share is gone there without a resistor or a loop.
 Code 0 at ff_cold gives 24 uA, about the least at which the ring stays starved at
 1.98 V, so the base must not shrink there. Below it the ring holds near 2.3 GHz at
 ff_cold and stops at ff_hot_high.
-itune settles about 70 ns after the supply ramp at tt and 80 ns at ff_cold.} -300 -560 0 0 0.2 0.2 {}
+itune settles within 110 ns of the supply ramp at every locked corner.} -300 -560 0 0 0.2 0.2 {}
 T {W 6u L 4u: IREF diode,
 strong inversion for
 matching} 110 220 0 0 0.2 0.2 {}
@@ -82,11 +87,17 @@ T {estimated wire load, 100 um on itune} 5670 -60 0 0 0.2 0.2 {}
 T {estimated wire load, 100 um on iinj} 5990 -60 0 0 0.2 0.2 {}
 T {matches the
 bit switches} 5350 110 0 0 0.2 0.2 {}
-T {W 12.9u L 4u: 43 uA, M30
-takes its share back} 5350 240 0 0 0.2 0.2 {}
+T {W 7.17u L 4u: 24 uA, the
+whole base at ff and 1.98 V} 5350 240 0 0 0.2 0.2 {}
 T {W 1.13u L 2u: gate at vss,
-about 5 uA at 1.62 V ss and 16
-uA at 1.98 V ff off the base} 5630 110 0 0 0.2 0.2 {}
+about 7 uA at 1.62 V ss and 19
+uA at 1.98 V ff off the trim} 5630 110 0 0 0.2 0.2 {}
+T {lvt W 4u L 0.5u: gate on
+IREF, holds trim near 0.25 V
+and blocks when M30 wins} 6190 110 0 0 0.2 0.2 {}
+T {lvt W 8u L 1.5u: 16 to 18 uA
+at room, falls about 35% from
+-20 to 70 C} 6190 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=M1 W=6 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -228,11 +239,19 @@ C {sky130_fd_pr/nfet_01v8.sym} 5240 120 0 0 {name=M15 W=2 L=0.15 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 5240 250 0 0 {name=M14 W=12.9 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 5240 250 0 0 {name=M14 W=7.17 L=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 5520 120 0 0 {name=M30 W=1.13 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6100 120 0 0 {name=M33 W=4 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 6100 250 0 0 {name=M32 W=8 L=1.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -296,6 +315,11 @@ C {devices/lab_pin.sym} 5220 250 0 0 {name=l57 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 5500 120 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 5260 190 1 0 {name=l59 sig_type=std_logic lab=base}
 C {devices/lab_pin.sym} 5540 70 1 0 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6080 120 0 0 {name=l61 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 6120 120 0 1 {name=l62 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6080 250 0 0 {name=l63 sig_type=std_logic lab=dref}
+C {devices/lab_pin.sym} 6120 250 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {devices/lab_wire.sym} 6120 190 1 0 {name=l65 sig_type=std_logic lab=trim}
 N 20 280 20 380 {lab=vss}
 N -20 250 -20 320 {lab=iref}
 N 440 280 440 380 {lab=vss}
@@ -430,8 +454,8 @@ N 5960 -160 6020 -160 {lab=iinj}
 N 5260 90 5260 40 {lab=sum}
 N 5260 150 5260 190 {lab=base}
 N 5260 190 5260 220 {lab=base}
-N 5540 150 5540 190 {lab=base}
-N 5540 190 5260 190 {lab=base}
+N 5540 150 5540 190 {lab=trim}
+N 5540 190 6120 190 {lab=trim}
 N 5540 90 5540 70 {lab=vdd}
 N 5260 280 5260 380 {lab=vss}
 N -160 -420 440 -420 {lab=vdd}
@@ -456,3 +480,9 @@ N 3680 380 4000 380 {lab=vss}
 N 4000 380 4320 380 {lab=vss}
 N 4320 380 4640 380 {lab=vss}
 N 4640 380 5260 380 {lab=vss}
+N 5260 40 6120 40 {lab=sum}
+N 6120 40 6120 90 {lab=sum}
+N 6120 150 6120 190 {lab=trim}
+N 6120 190 6120 220 {lab=trim}
+N 6120 280 6120 380 {lab=vss}
+N 5260 380 6120 380 {lab=vss}
