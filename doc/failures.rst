@@ -181,6 +181,9 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.27 Trim share that slowed the start
    With M32 at 8.5/2 and 10/2 the drift was 0.94 and 2.45% at tt, 0.64 and 0.30% at ss_hot and 2.07 and 2.10% at ff_cold (bench drift, trial netlists not kept), and at 8.5/2 the ring drew 199 uA at tt (bench power). At 8.5/2, however, itune at code 0 at tt was 8.9% low 80 ns after the ramp and 1.4% low at 100 ns, against 0.07 and 0.01% before (itune averaged over 10 ns windows, trial deck not kept). M30 pulls the trim node to vdd before dref is up, and at tt M32 exceeds M30 only once dref has nearly settled, which M32's 17 um2 of gate slowed further. At 4.25/1 the start was fast, but the shorter lvt device fell by only 30% over temperature against 38% at L 2. M32 is 8/1.5, which leaves itune within 0.5% of its final value 100 ns after the ramp at codes 0 and 127 at every locked corner, and the drift under 3%.
 
+5.28 Drift over 3% at ss and 1.98 V
+   The locked corners have the ring's supply and process paired, so the drift bench was also run at two crossings. At ff and 1.62 V (ff_cold_low) the drift fell from 5.89 to 1.13%, but at ss and 1.98 V (ss_cold_high) only from 6.53 to 4.22% (bench drift, bench/block/ring.toml, commit 0cb7ae7 against 10113ff). M30, which decides where the trim share stops, follows the supply more than the process: at room it carries 16.7 uA at ss and 1.98 V, 19.1 uA at ff and 1.98 V and 7.2 uA at ss and 1.62 V. At ss and 1.98 V the trim node therefore clips towards 70 C, and itune at code 64 falls by only 3% from -20 to 70 C against 15% at ss and 1.62 V, while the ring there drifts as much as at ss and 1.62 V. A subtractor that grows with the process as well as the supply (for example M30 in series with a device near threshold) would be needed. This is open.
+
 6. Whole circuit
 ================
 
