@@ -179,10 +179,10 @@ Each failure met in design is kept here with its cause and its fix, by block.
    The share was split off into its own node, where M30 was taken from an lvt copy of the IREF diode, so that at ff and 1.98 V M30 would outrun it and the node would stop feeding the sum. With an NMOS switch gated by vdd the drift was 0.28 and 1.21% at tt, 2.24 and 3.25% at ss_hot and 5.63 and 3.78% at ff_cold (bench drift, trial netlists not kept), and the room frequency fell by 4% at tt and ss. The switch conducts both ways, so M30's excess flowed back into the sum, and the lvt copies of the IREF diode run at about 0.45 V of overdrive and fell into triode at the sum node's 0.4 to 0.5 V at ss. A regular NMOS switch with its gate on IREF then held the node at 0.07 to 0.23 V at ss and tt, which was no better. The share is now copied from dref with about 0.2 V of overdrive, and M33 is an lvt device gated by IREF, which holds the node near 0.2 to 0.3 V and blocks once it rises.
 
 5.27 Trim share that slowed the start
-   With M32 at 8.5/2 and 10/2 the drift was 0.94 and 2.45% at tt, 0.64 and 0.30% at ss_hot and 2.07 and 2.10% at ff_cold (bench drift, trial netlists not kept), and at 8.5/2 the ring drew 199 uA at tt (bench power). At 8.5/2, however, itune at code 0 at tt was 8.9% low 80 ns after the ramp and 1.4% low at 100 ns, against 0.07 and 0.01% before (itune averaged over 10 ns windows, trial deck not kept). M30 pulls the trim node to vdd before dref is up, and at tt M32 exceeds M30 only once dref has nearly settled, which M32's 17 um2 of gate slowed further. At 4.25/1 the start was fast, but the shorter lvt device fell by only 30% over temperature against 38% at L 2. M32 is 8/1.5, which leaves itune within 0.5% of its final value 100 ns after the ramp at codes 0 and 127 at every locked corner, and the drift under 3%.
+   With M32 at 8.5/2 and 10/2 the drift was 0.94 and 2.45% at tt, 0.64 and 0.30% at ss_hot and 2.07 and 2.10% at ff_cold (bench drift, trial netlists not kept), and at 8.5/2 the ring drew 199 uA at tt (bench power). At 8.5/2, however, itune at code 0 at tt was 8.9% low 80 ns after the ramp and 1.4% low at 100 ns, against 0.07 and 0.01% before (itune averaged over 10 ns windows, trial deck not kept). M30 pulls the trim node to vdd before dref is up, and at tt M32 exceeds M30 only once dref has nearly settled, which M32's 17 um2 of gate slowed further. At 4.25/1 the start was fast, but the shorter lvt device fell by only 30% over temperature against 38% at L 2. M32 is 8/1.5, which leaves itune within 0.7% of its final value 100 ns after the ramp and within 0.35% at 110 ns, at codes 0 and 127 at every locked corner (0.85% at 100 ns before, at ff_cold and code 127), and the drift under 3%.
 
 5.28 Drift over 3% at ss and 1.98 V
-   The locked corners have the ring's supply and process paired, so the drift bench was also run at two crossings. At ff and 1.62 V (ff_cold_low) the drift fell from 5.89 to 1.13%, but at ss and 1.98 V (ss_cold_high) only from 6.53 to 4.22% (bench drift, bench/block/ring.toml, commit 0cb7ae7 against 10113ff). M30, which decides where the trim share stops, follows the supply more than the process: at room it carries 16.7 uA at ss and 1.98 V, 19.1 uA at ff and 1.98 V and 7.2 uA at ss and 1.62 V. At ss and 1.98 V the trim node therefore clips towards 70 C, and itune at code 64 falls by only 3% from -20 to 70 C against 15% at ss and 1.62 V, while the ring there drifts as much as at ss and 1.62 V. A subtractor that grows with the process as well as the supply (for example M30 in series with a device near threshold) would be needed. This is open.
+   The locked corners pair the slow process with the low supply, so the drift bench was also run at ff and 1.62 V (ff_cold_low) and at ss and 1.98 V (ss_cold_high). With M30 alone taking the trim off (commit 0cb7ae7) the drift there fell from 5.89 to 1.13% and from 6.53 to only 4.22% (bench drift, bench/block/ring.toml, against commit 10113ff). M30 follows the supply more than the process. At room it carries 16.7 uA at ss and 1.98 V, 19.1 uA at ff and 1.98 V and 7.2 uA at ss and 1.62 V, so at ss and 1.98 V the trim node clipped towards 70 C and itune at code 64 fell by only 3% from -20 to 70 C, against 15% at ss and 1.62 V. M30, now 2.26/2, sits in series with M34, an lvt PMOS off pbias that grows at the fast corner, so the pair passes about the lesser of a supply share and a process share, and the trim stops only at ff and 1.98 V. M34 at 1/1 passed too little to stop it at ff_cold, where itune then fell by 7.7%, and M30 at 3.4/2 stopped it at ss and 1.98 V again, where itune fell by only 3.5% (DC sweep of itune at code 64, trial netlists not kept). With M34 at 2.5/1 the drift is 0.31% at ff_cold_low and 0.54% at ss_cold_high.
 
 6. Whole circuit
 ================

@@ -16,15 +16,16 @@ C {devices/opin.sym} 1220 -160 0 0 {name=p6 lab=ib_bal}
 C {devices/opin.sym} 1540 -160 0 0 {name=p7 lab=ib_mix}
 C {devices/iopin.sym} -160 -420 0 1 {name=p8 lab=vdd}
 C {devices/iopin.sym} -160 380 0 1 {name=p9 lab=vss}
-T {M30 and M31 take a share off the trim and the unit feed that grows with vdd
-and at the fast corner, because the ring runs faster there. Their gates sit at vss,
-so the share is a PMOS current that follows no resistor. Gates on the IREF diode
-left them below threshold at every corner but ff_hot_high.
-The trim branch cancels the ring's own rise of 3 to 6% from -20 to 70 C. M32 is an
+T {M31 takes a share off the unit feed that grows with vdd and at the fast corner,
+because the ring runs faster there. Its gate sits at vss, so the share is a PMOS
+current that follows no resistor. Gates on the IREF diode left it and M30 below
+threshold at every corner but ff_hot_high.
+The trim branch cancels the ring's own rise of 3 to 6.5% from -20 to 70 C. M32 is an
 lvt copy of the feed diode, in stronger inversion than dref, so its current falls by
-about a third over that range. What it draws beyond M30 joins the sum through M33.
-At ff and 1.98 V, where the ring drifts least, M30 outruns M32, the trim node rises
-and M33 cuts off, so the share is gone there without a resistor or a loop.
+about a third over that range. M30 grows with vdd and M34 at the fast corner, and in
+series they pass about the lesser of the two. What M32 draws beyond them joins the
+sum through M33. Only at ff and 1.98 V, where the ring drifts least, do both exceed
+M32, so the trim node rises and M33 cuts off. No resistor or loop is involved.
 Code 0 at ff_cold gives 24 uA, about the least at which the ring stays starved at
 1.98 V, so the base must not shrink there. Below it the ring holds near 2.3 GHz at
 ff_cold and stops at ff_hot_high.
@@ -89,9 +90,12 @@ T {matches the
 bit switches} 5350 110 0 0 0.2 0.2 {}
 T {W 7.17u L 4u: 24 uA, the
 whole base at ff and 1.98 V} 5350 240 0 0 0.2 0.2 {}
-T {W 1.13u L 2u: gate at vss,
-about 7 uA at 1.62 V ss and 19
-uA at 1.98 V ff off the trim} 5630 110 0 0 0.2 0.2 {}
+T {W 2.26u L 2u: gate at vss,
+the supply half of the
+trim's subtractor} 6630 -10 0 0 0.2 0.2 {}
+T {lvt W 2.5u L 1u: off pbias,
+the process half, which limits
+the pair at ss and 1.98 V} 6630 110 0 0 0.2 0.2 {}
 T {lvt W 4u L 0.5u: gate on
 IREF, holds trim near 0.25 V
 and blocks when M30 wins} 6190 110 0 0 0.2 0.2 {}
@@ -243,7 +247,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 5240 250 0 0 {name=M14 W=7.17 L=4 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/pfet_01v8.sym} 5520 120 0 0 {name=M30 W=1.13 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 6560 0 0 0 {name=M30 W=2.26 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 6560 120 0 0 {name=M34 W=2.5 L=1 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -309,12 +317,14 @@ C {devices/lab_pin.sym} 5640 -100 3 0 {name=l51 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5960 -100 3 0 {name=l52 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5260 120 0 1 {name=l53 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5260 250 0 1 {name=l54 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 5540 120 0 1 {name=l55 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6580 0 0 1 {name=l55 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5220 120 0 0 {name=l56 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 5220 250 0 0 {name=l57 sig_type=std_logic lab=iref}
-C {devices/lab_pin.sym} 5500 120 0 0 {name=l58 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 6540 0 0 0 {name=l58 sig_type=std_logic lab=vss}
 C {devices/lab_wire.sym} 5260 190 1 0 {name=l59 sig_type=std_logic lab=base}
-C {devices/lab_pin.sym} 5540 70 1 0 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6580 -50 1 0 {name=l60 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 6540 120 0 0 {name=l66 sig_type=std_logic lab=pbias}
+C {devices/lab_pin.sym} 6580 120 0 1 {name=l67 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6080 120 0 0 {name=l61 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 6120 120 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 6080 250 0 0 {name=l63 sig_type=std_logic lab=dref}
@@ -454,9 +464,10 @@ N 5960 -160 6020 -160 {lab=iinj}
 N 5260 90 5260 40 {lab=sum}
 N 5260 150 5260 190 {lab=base}
 N 5260 190 5260 220 {lab=base}
-N 5540 150 5540 190 {lab=trim}
-N 5540 190 6120 190 {lab=trim}
-N 5540 90 5540 70 {lab=vdd}
+N 6580 150 6580 190 {lab=trim}
+N 6580 190 6120 190 {lab=trim}
+N 6580 -30 6580 -50 {lab=vdd}
+N 6580 30 6580 90 {}
 N 5260 280 5260 380 {lab=vss}
 N -160 -420 440 -420 {lab=vdd}
 N 440 -420 760 -420 {lab=vdd}
