@@ -172,6 +172,38 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.24 Ring not starved at ff and 1.98 V
    With code 0 cut to 18 uA at ff_cold the ring ran no slower (2.27 to 2.38 GHz) and at ff_hot_high it stopped, because below about 24 uA the inverters rather than the starving devices set the edges there. Code 0 at ff_cold is held at 24.3 uA, so code 0 at ff_hot_low (2.461 GHz) and ff_hot_high_x (2.385 GHz) stays above 2.35 GHz. This is open.
 
+5.25 Lock range spread of 3.1 over the locked corners
+   The block bench ring_inj (bench/block/inj.toml, circuit of commit 10113ff, -50 dBm as 10 mV behind 500 ohm at inj, each corner at its own centring code) gives the ranges and the injection device's bias in the following table. The gate tone is the phasor difference between runs at one and two times the tone, so the ring's own content on ginj is left out. The inversion figure is gm/I times n kT/q with n of 1.3, which is 1 in weak inversion.
+
+   ======= ==== ========== ========= ============= ========== ======== ========= ======== ========= =========== ===============
+   Corner  Code itune (uA) iinj (uA) I15 mean (uA) gm/I (1/V) Vov (mV) Inversion inj (mV) ginj (mV) Range (MHz) MHz per ginj mV
+   ======= ==== ========== ========= ============= ========== ======== ========= ======== ========= =========== ===============
+   tt      28   37.2       18.9      42.2          16.3       73       0.55      8.11     6.88      53.75       7.8
+   ss_hot  75   53.6       27.2      44.4          13.3       120      0.51      8.07     6.92      33.75       4.9
+   ss_cold 102  61.0       30.9      44.4          15.1       88       0.43      8.02     6.81      45.0        6.6
+   ff_cold 21   27.9       14.2      37.2          19.5       38       0.55      8.15     6.81      105         15.4
+   ======= ==== ========== ========= ============= ========== ======== ========= ======== ========= =========== ===============
+
+   M15 is in moderate inversion at every corner (inversion coefficient about 1.5 to 3). The whole circuit's swept ranges (64.2, 40.5, 53.8 and 136 MHz) are 1.19 to 1.20 times the block figures at tt and the slow corners and 1.30 times at ff_cold. At tt the range is linear in the tone: 105 MHz at twice the tone. The range per mV at the gate differs by 2.33 between ff_cold and ss_cold. gm/I explains only 1.29 of that. The rest, 1.82, is the share of the period in which M15 conducts: its mean current over its mirrored current (4 iinj) is 0.66 at ff_cold, 0.56 at tt, 0.41 at ss_hot and 0.36 at ss_cold. Stage 1's fall takes C Vswing / I15, so the fall is short where itune is large (the slow corners) and the supply is low, and a change in M15's current moves the period less there. This is open: the range at ss_hot is under the floor of 45 MHz with no divider at all, so no attenuation at M15's gate can meet the window with today's LNA gain, and the shunt capacitor of the divider is left out until the gain rises. With a shunt C2 from ginj to vss, the tone at the gate is C1 / (C1 + C2 + 35 fF) of the tone at inj (0.85 today, with 35 fF of M15's gate and wiring), so an LNA gain raised by G dB is cancelled by C2 = (10^(G/20) - 1)(C1 + 35 fF), 235 fF for 6 dB with C1 at 200 fF. Measured per mV at inj, the block ranges are 6.6 (tt), 4.2 (ss_hot), 5.6 (ss_cold) and 12.9 MHz (ff_cold).
+
+5.26 Wider injection device
+   M15 at W 32 (nf 4) with M16 at W 8 keeps I15 at 4 iinj and raises gm/I at ss_hot from 13.3 to 16.1 per volt, but ring_inj (trial netlist not kept) gave 22.5 MHz at ss_hot against 33.75, with the gate tone down from 6.92 to 5.56 mV. At ff_cold code 0 ran at 2605 MHz, so no code centred the ring and the span row fails. The larger drain capacitance on ns1 speeds stage 1's fall and dilutes the injection, as in 5.19. Not kept.
+
+5.27 Shorter injection device and diode
+   M15 and M16 at L 0.15 (same widths) lowered M15's overdrive and gate capacitance. ring_inj (trial netlist not kept) gave 41.25 MHz at ss_hot (33.75 before) and 82.5 MHz at ff_cold (105 before), so the spread between those corners fell from 3.11 to 2.0. Twice the free-running frequency at code 127 at ss_cold fell from 2556 to 2489 MHz (span bench, same trial), under the 2.54 GHz row, because the ring runs 2.6% slower at the top code there. Not kept. It is the strongest lever found, and it needs about 3% more frequency at the top code at ss_cold before it can be used.
+
+5.28 Fixed share of iinj from IREF
+   iinj made of itune / 4 (M13 at 16/1) and a fixed 10 uA from four 2/1 units on pbias gives I15 of itune + 40 uA, the same as today at tt's code. With the ring at L 0.25 (ring_inj, trial netlist not kept) the range at ss_cold rose from 45.0 to 51.25 MHz, but code 127 there reached only 2473 MHz and the centring code moved to 118. With M15 at L 0.15 the ranges at ss_hot and ff_cold did not move (41.25 and 82.5 MHz). Not kept.
+
+5.29 Accumulation varactor at the gate
+   A cap_var_lvt from ginj to a PMOS diode node fed from iinj was meant to add capacitance at the fast, high-supply corner only. The model's cosh term overflowed at both cold corners (ngspice stopped at the start of the transient), and at tt its bias sat 0.75 V into accumulation. Dropped.
+
+5.30 PMOS capacitor biased from a replica of the ring's PMOS bias
+   A PMOS capacitor (40/0.5, nf 4) from ginj to a replica of vpbias (itune / 4 into a 1/0.25 PMOS diode, 450 fF to vdd) had a source-to-gate voltage of +0.04 V at ff_cold, -0.13 V at tt and -0.28 and -0.43 V at ss_hot and ss_cold, so it never inverted. ring_inj (trial netlist not kept) gave 86.25 MHz at ff_cold (x0.82), 43.75 MHz at tt (x0.81) and 30.0 MHz at ss_cold (x0.67): its depletion capacitance was largest at the slow, cold corner. A 16/0.25 PMOS diode at itune / 4 still sat at 0.94 V at tt, so a PMOS at L 0.25 to 0.5 leaves no room between ginj (0.75 V) and a supply-referred node. Not kept.
+
+5.31 PMOS capacitor from the gate to vdd
+   A PMOS of 30/0.5 (nf 4) with its gate on ginj and source, drain and well on vdd was meant to invert only where vdd minus the gate bias exceeds its threshold (ff_cold). At ss_hot already ring_inj (trial netlist not kept) gave 16.25 MHz against 33.75, with 4.66 mV at the gate against 6.92 and the edges skewed to -5.6 and +10.6 MHz, so the run was stopped there. Not kept.
+
 6. Whole circuit
 ================
 
