@@ -190,7 +190,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    M15 at W 32 (nf 4) with M16 at W 8 keeps I15 at 4 iinj and raises gm/I at ss_hot from 13.3 to 16.1 per volt, but ring_inj (trial netlist not kept) gave 22.5 MHz at ss_hot against 33.75, with the gate tone down from 6.92 to 5.56 mV. At ff_cold code 0 ran at 2605 MHz, so no code centred the ring and the span row fails. The larger drain capacitance on ns1 speeds stage 1's fall and dilutes the injection, as in 5.19. Not kept.
 
 5.27 Shorter injection device and diode
-   M15 and M16 at L 0.15 (same widths) lowered M15's overdrive and gate capacitance. ring_inj (trial netlist not kept) gave 41.25 MHz at ss_hot (33.75 before) and 82.5 MHz at ff_cold (105 before), so the spread between those corners fell from 3.11 to 2.0. Twice the free-running frequency at code 127 at ss_cold fell from 2556 to 2489 MHz (span bench, same trial), under the 2.54 GHz row, because the ring runs 2.6% slower at the top code there. Not kept. It is the strongest lever found, and it needs about 3% more frequency at the top code at ss_cold before it can be used.
+   M15 and M16 at L 0.15 (same widths) lowered M15's overdrive and gate capacitance. ring_inj (trial netlist not kept) gave 41.25 MHz at ss_hot (33.75 before) and 82.5 MHz at ff_cold (105 before), so the spread between those corners fell from 3.11 to 2.0. Twice the free-running frequency at code 127 at ss_cold fell from 2556 to 2489 MHz (span bench, same trial), under the 2.54 GHz row, because the ring runs 2.6% slower at the top code there. The shorter gate was kept with a stronger M4 (5.32).
 
 5.28 Fixed share of iinj from IREF
    iinj made of itune / 4 (M13 at 16/1) and a fixed 10 uA from four 2/1 units on pbias gives I15 of itune + 40 uA, the same as today at tt's code. With the ring at L 0.25 (ring_inj, trial netlist not kept) the range at ss_cold rose from 45.0 to 51.25 MHz, but code 127 there reached only 2473 MHz and the centring code moved to 118. With M15 at L 0.15 the ranges at ss_hot and ff_cold did not move (41.25 and 82.5 MHz). Not kept.
@@ -203,6 +203,20 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 5.31 PMOS capacitor from the gate to vdd
    A PMOS of 30/0.5 (nf 4) with its gate on ginj and source, drain and well on vdd was meant to invert only where vdd minus the gate bias exceeds its threshold (ff_cold). At ss_hot already ring_inj (trial netlist not kept) gave 16.25 MHz against 33.75, with 4.66 mV at the gate against 6.92 and the edges skewed to -5.6 and +10.6 MHz, so the run was stopped there. Not kept.
+
+5.32 Lock range held only in part
+   M15 and M16 at L 0.15 (5.27) with stage 1's own starving device M4 raised from 0.42 to 1.5 um, which brings code 127 at ss_cold back to 2563 MHz, give the block ranges in the following table (ring_inj on bench/block/inj.toml, the drawn ring with these three devices). The whole-circuit estimate scales each block figure by the ratio of 5.25.
+
+   ======= ==== ========= =========== ============ ============================
+   Corner  Code ginj (mV) Range (MHz) Before (MHz) Whole-circuit estimate (MHz)
+   ======= ==== ========= =========== ============ ============================
+   tt      30   7.30      45.0        53.75        54
+   ss_hot  70   7.35      32.5        33.75        39
+   ss_cold 101  7.31      41.25       45.0         50
+   ff_cold 27   7.27      77.5        105          101
+   ======= ==== ========= =========== ============ ============================
+
+   The spread between the corners falls from 3.11 to 2.38 and tt moves into its window, but ss_hot stays under 45 MHz and ff_cold over 80 MHz. M4's extra current shortens stage 1's fall and gives back at ss_hot what the short gate gained there (41.25 MHz without it). The span, the ring's swing and its current are unchanged within 1% at the locked corners. This is open.
 
 6. Whole circuit
 ================

@@ -21,14 +21,14 @@ T {W 2u L 0.25u: itune diode, same L as the starving devices,
 so the ratios hold at every corner} -300 90 0 0 0.2 0.2 {}
 T {W 2u L 0.25u: copies itune into M3} 300 40 0 0 0.2 0.2 {}
 T {W 4u L 0.25u: PMOS diode, 4:1 to the starving devices of stages 1 and 2} 300 -260 0 0 0.2 0.2 {}
-T {W 4u L 0.25u: iinj diode, same L as M15} 640 -150 0 0 0.2 0.2 {}
+T {W 4u L 0.15u: iinj diode, same L as M15} 640 -150 0 0 0.2 0.2 {}
 T {L 19u: 20 kohm, keeps the tone off M16} 960 70 0 0 0.2 0.2 {}
 T {10u x 10u: 200 fF, 8 x the M15 gate} 1400 -30 0 0 0.2 0.2 {}
 T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 1840 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 1840 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 1840 -60 0 0 0.2 0.2 {}
-T {W 0.42u L 0.25u: about 0.2 x itune beside the 2 x itune of M15.
-A weak stage 1 fall gives the injection a larger share of the period} 1840 40 0 0 0.2 0.2 {}
+T {W 1.5u L 0.25u: about 0.75 x itune beside the 2 x itune of M15.
+Keeps code 127 above 2.54 GHz at ss_cold with M15 at L 0.15} 1840 40 0 0 0.2 0.2 {}
 T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 2480 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 2480 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 2480 -60 0 0 0.2 0.2 {}
@@ -37,8 +37,9 @@ T {W 22u L 0.25u nf 4: 5.5 x itune, so ring reaches the rail with the balun on i
 T {W 4u: gate load of the previous node} 3120 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 3120 -60 0 0 0.2 0.2 {}
 T {W 10u L 0.25u nf 4: 5 x itune, ring also carries the LO balun} 3120 40 0 0 0.2 0.2 {}
-T {W 16u L 0.25u nf 2: 4 x iinj,
-nearly all of the stage 1 fall} 1560 100 0 0 0.2 0.2 {}
+T {W 16u L 0.15u nf 2: 4 x iinj, most of the stage 1 fall.
+The short gate lowers its overdrive at the slow corners,
+which narrows the spread of the lock range} 1560 100 0 0 0.2 0.2 {}
 T {W 1u L 0.5u: gate capacitance, node near 16 fF} 2060 -400 0 0 0.2 0.2 {}
 T {W 1u L 0.5u: gate capacitance, node near 16 fF} 2060 220 0 0 0.2 0.2 {}
 T {W 1u L 0.5u: gate capacitance, node near 16 fF} 2700 -400 0 0 0.2 0.2 {}
@@ -57,7 +58,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 180 -250 0 0 {name=M3 W=4 L=0.25 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 720 -40 0 1 {name=M16 W=4 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 720 -40 0 1 {name=M16 W=4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -75,7 +76,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1720 -50 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 50 0 0 {name=M4 W=0.42 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1720 50 0 0 {name=M4 W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -111,7 +112,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 3000 50 0 0 {name=M6 W=10 L=0.25 nf=4 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1520 50 0 0 {name=M15 W=16 L=0.25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1520 50 0 0 {name=M15 W=16 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -1,8 +1,9 @@
 # ============================================================================
 # ring_hybrid.py   drawn ring stages with the schematic's injection path
 # ============================================================================
-"""The devices on ginj or iinj, and any on a net the drawing lacks, come from
-the xschem netlist. The drawing's wiring capacitance is kept."""
+"""The devices on ginj or iinj, any on a net the drawing lacks, and any named
+after the three paths (such as XM4) come from the xschem netlist in place of
+the drawn ones on the same nets. The drawing's wiring capacitance is kept."""
 
 import sys
 
@@ -36,21 +37,36 @@ def terminal_count(line):
     return 4
 
 
-def main(extracted, schematic, out):
-    drawn = lines_of(extracted)
+def same_terminals(first, second):
+    """Drain and source may be swapped."""
+    if len(first) != len(second):
+        return False
+    if first == second:
+        return True
+    return len(first) == 4 and [first[2], first[1], first[0], first[3]] == second
+
+
+def main(extracted, schematic, out, *names):
+    names = {name.upper() for name in names}
+    taken = [line for line in lines_of(schematic)
+             if line.split() and line.split()[0].upper() in names]
+    taken_nets = [device_nets(line, terminal_count(line)) for line in taken]
+
     drawn_nets = set()
     kept = []
-    for line in drawn:
+    for line in lines_of(extracted):
         if line.upper().startswith("X"):
             nets = device_nets(line, terminal_count(line))
             drawn_nets.update(nets)
             if PATH_NETS & set(nets):
                 continue
+            if any(same_terminals(nets, other) for other in taken_nets):
+                continue
         kept.append(line)
 
-    added = []
+    added = list(taken)
     for line in lines_of(schematic):
-        if not line.upper().startswith("X"):
+        if not line.upper().startswith("X") or line in taken:
             continue
         nets = set(device_nets(line, terminal_count(line)))
         if PATH_NETS & nets or nets - drawn_nets - {"vss", "vdd"}:
@@ -63,4 +79,4 @@ def main(extracted, schematic, out):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:4])
+    main(*sys.argv[1:])
