@@ -216,7 +216,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    ff_cold 27   7.27      77.5        105          101
    ======= ==== ========= =========== ============ ============================
 
-   The whole-circuit lock-edge sweep (lock_edges on bench/block/inj_chain.toml, circuit of commit a3c54f9) reads -26.4 and +27.6 MHz at tt, 53.9 MHz against 64.2 before. The spread between the corners falls from 3.11 to 2.38 and tt moves into its window, but ss_hot stays under 45 MHz and ff_cold over 80 MHz. M4's extra current shortens stage 1's fall and gives back at ss_hot what the short gate gained there (41.25 MHz without it). The span, the ring's swing and its current are unchanged within 1% at the locked corners. This is open.
+   The whole-circuit lock-edge sweep (lock_edges on bench/block/inj_chain.toml, circuit of commit a3c54f9) reads -26.4 and +27.6 MHz at tt (53.9 MHz against 64.2 before) and -52.2 and +51.8 MHz at ff_cold (104 MHz against 136, sweep started 30 MHz out). The spread between the corners falls from 3.11 to 2.38 and tt moves into its window, but ss_hot stays under 45 MHz and ff_cold over 80 MHz. M4's extra current shortens stage 1's fall and gives back at ss_hot what the short gate gained there (41.25 MHz without it). The span, the ring's swing and its current are unchanged within 1% at the locked corners. This is open.
 
 6. Whole circuit
 ================
