@@ -51,14 +51,14 @@ foreach k {0 1 2} pst {M17 M18 M19} psw {M12 M13 M14} pc {M23 M24 M25} \
     place $nc  [expr {$x + 2.4}] $ynsw sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 1 botc 0
     place $nsw $x $ynsw sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0
 }
-place M4 0 [expr {$ygn - 0.33}] sky130_fd_pr__nfet_01v8 w 0.42 l 0.25 nf 1 topc 1 botc 0
+place M4 0 [expr {$ygn - 0.87}] sky130_fd_pr__nfet_01v8 w 1.5 l 0.25 nf 1 topc 1 botc 0
 foreach k {1 2} nst {M5 M6} wn {2.25 2.5} {
     place $nst [lindex $xs $k] [expr {$ygn - $wn / 2 - 0.275}] sky130_fd_pr__nfet_01v8 w $wn l 0.25 nf 4
 }
 
 # Injection device under stage 1, its diode beside it
-place M15 0.27 -15.1 sky130_fd_pr__nfet_01v8 w 8 l 0.25 nf 2
-place M16 $xbias -13.0 sky130_fd_pr__nfet_01v8 w 4 l 0.25 nf 1 topc 1 botc 0
+place M15 0.27 -15.1 sky130_fd_pr__nfet_01v8 w 8 l 0.15 nf 2
+place M16 $xbias -13.0 sky130_fd_pr__nfet_01v8 w 4 l 0.15 nf 1 topc 1 botc 0
 
 # Mirror diodes beside the starving rows
 place M3 $xbias [expr {$ygp + 2.14}] sky130_fd_pr__pfet_01v8 w 4 l 0.25 nf 1 topc 0 botc 1
@@ -67,7 +67,7 @@ place M2 $xm2   [expr {$ygn - 1.12}] sky130_fd_pr__nfet_01v8 w 2 l 0.25 nf 1 top
 
 # Injection feed, kept below M15 and away from the ring nodes
 place R1 $xr1 -8.875 sky130_fd_pr__res_high_po_0p35 w 0.35 l 19
-place C1 0.27 -26.0  sky130_fd_pr__cap_mim_m3_1 w 10 l 10
+place C1 0.27 -23.5  sky130_fd_pr__cap_mim_m3_1 w 5 l 5
 
 # One well over every PMOS
 rect nwell -4.6 0.28 13.6 14.2
@@ -150,7 +150,7 @@ rect metal2 -0.41 -5.815 0.46 -5.555
 rect metal2 -0.41 -5.815 -0.03 -3.4
 via1 -0.22 -3.4
 rect locali -0.925 -5.78 -0.185 -5.58
-tie 0 -6.37 $yvss
+tie 0 -7.45 $yvss
 
 foreach k {1 2} wn {2.25 2.5} {
     set x  [lindex $xs $k]
@@ -250,8 +250,8 @@ rect mcon [expr {$xr1 + 0.655}] [expr {$yvss - 0.2}] [expr {$xr1 + 0.825}] [expr
 # Ports
 # ----------------------------------------------------------------------------
 
-rect metal4 -0.73 -27.0 1.27 -25.0
-pin inj   1 metal4 -0.73  -27.0  1.27  -25.0
+rect metal4 -0.73 -25.5 1.27 -23.5
+pin inj   1 metal4 -0.73  -25.5  1.27  -23.5
 pin itune 2 metal1 -7.0   -5.315 -6.5  -5.085
 pin iinj  3 metal2 [expr {$xr1 - 0.19}] -2.0 [expr {$xr1 + 0.19}] -1.0
 pin ring  4 metal2 10.4   -0.94  11.0  -0.66

@@ -23,7 +23,8 @@ T {W 2u L 0.25u: copies itune into M3} 300 40 0 0 0.2 0.2 {}
 T {W 4u L 0.25u: PMOS diode, 4:1 to the starving devices of stages 1 and 2} 300 -260 0 0 0.2 0.2 {}
 T {W 4u L 0.15u: iinj diode, same L as M15} 640 -150 0 0 0.2 0.2 {}
 T {L 19u: 20 kohm, keeps the tone off M16} 960 70 0 0 0.2 0.2 {}
-T {10u x 10u: 200 fF, 8 x the M15 gate} 1400 -30 0 0 0.2 0.2 {}
+T {5u x 5u: 54 fF against the gate, so the gate sees 0.69
+of the tone at inj and the raised LNA gain leaves the lock range} 1400 -50 0 0 0.2 0.2 {}
 T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 1840 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 1840 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 1840 -60 0 0 0.2 0.2 {}
@@ -63,7 +64,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/res_high_po.sym} 980 0 0 0 {name=R1 W=0.35 L=19 model=res_high_po spiceprefix=X mult=1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -10 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -10 0 0 {name=C1 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -250 0 0 {name=M17 W=16 L=0.25 nf=4 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
