@@ -251,6 +251,12 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
    The whole-circuit lock-edge sweep (lock_edges on bench/block/inj_chain.toml, circuit of commit a3c54f9) reads -26.4 and +27.6 MHz at tt (53.9 MHz against 64.2 before) and -52.2 and +51.8 MHz at ff_cold (104 MHz against 136, sweep started 30 MHz out). The spread between the corners falls from 3.11 to 2.38 and tt moves into its window, but ss_hot stays under 45 MHz and ff_cold over 80 MHz. M4's extra current shortens stage 1's fall and gives back at ss_hot what the short gate gained there (41.25 MHz without it). The span, the ring's swing and its current are unchanged within 1% at the locked corners. This is open.
 
+5.37 Ring mismatch of 5.1% after the redraw
+   With M15 and M16 at L 0.15, M4 at 1.5 um and C1 at 5 x 5 um, drawn and extracted (commit 6aa06c2), the ten fixed-seed samples at tt give twice the free-running frequency at code 64 from 2423 to 2889 MHz, a sigma of 5.1% (ring_mismatch on bench/block/ring.toml), against 2.8% before and the 1.3% budget. One sample lies 11.5% above the mean. On the schematic ring the same samples give 3.3%, and a trial with M16 at twice its width and iinj doubled (trial netlist not kept) gave 3.2%, so the injection diode is not the main source. The draws follow the extracted netlist's device order, so ten samples separate the two rings only coarsely. Every sample of the leakage row still finds a centring code. This is open.
+
+5.38 Stage 1's low level at fast, high-supply crossings
+   With M4 at 1.5 um, n1's low level at code 0 is 0.298 V at ff_hot_high, 0.307 V at ff_hot_high_x and 0.234 V at ff_cold_high (ring_swing on bench/block/ring_swing.toml, commit 6aa06c2), against 0.2 V, where it was 0.246 and 0.201 V before. At the locked corners and every low-supply crossing it is 0.14 V or less. The ring oscillates and the search centres it at those crossings. This is open.
+
 6. Whole circuit
 ================
 
