@@ -70,14 +70,16 @@ crossings: netlists layout
 
 # Both edges of the -50 dBm lock range at the locked corners and at the ss and ff
 # crossings of both temperatures, outside CI, with the small-signal tone at M15's
-# gate from front_rf. A corner whose divider holds lock past the end of a sweep
-# started EDGE_START_MHZ out prints no edge_mhz.
-EDGE_CORNERS   := tt,ss_hot,ss_cold,ff_cold,ss_hot_high,ss_cold_high,ff_hot_low,ff_cold_low
-EDGE_START_MHZ ?= 10
+# gate from front_rf. The fast corners hold lock 55 MHz out, so their sweeps start
+# 20 MHz out; ss_hot loses lock under 20 MHz out, so the others start 10 MHz out.
+EDGE_SLOW := tt,ss_hot,ss_cold,ss_hot_high,ss_cold_high
+EDGE_FAST := ff_cold,ff_hot_low,ff_cold_low
 lock-edges: venv netlists layout
-	signoff sim bench/block/chain.toml lock_edges --corner $(EDGE_CORNERS) --at direction=-1,1 \
-	  --at start_mhz=$(EDGE_START_MHZ) -j 8 --out build/lock_edges | tee build/lock_edges.txt
-	signoff sim bench/block/front.toml front_rf --corner $(EDGE_CORNERS) --at pin_dbm=-50 \
+	signoff sim bench/block/chain.toml lock_edges --corner $(EDGE_SLOW) --at direction=-1,1 \
+	  --at start_mhz=10 -j 8 --out build/lock_edges | tee build/lock_edges.txt
+	signoff sim bench/block/chain.toml lock_edges --corner $(EDGE_FAST) --at direction=-1,1 \
+	  --at start_mhz=20 -j 6 --out build/lock_edges_fast | tee -a build/lock_edges.txt
+	signoff sim bench/block/front.toml front_rf --corner $(EDGE_SLOW),$(EDGE_FAST) --at pin_dbm=-50 \
 	  -j 8 --out build/lock_edges_gate | tee -a build/lock_edges.txt
 	$(PYTHON) -m lirlock.edges build/lock_edges.txt | tee build/lock_edges_summary.txt
 

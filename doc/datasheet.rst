@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit a83a29d (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit 79553f5 gave every one of them again, to the printed digit. Its circuits are those of the earlier sign-off run of commit e3eb0d2, and every transistor figure that both runs print is the same to the printed digit, except the chain's step, which is now taken at 1.6 us instead of 1.2 us, after its start-up tail has settled. The model's figures moved slightly, because its ring fit now takes twice the divider's phase (Lirlock design failures, section 8.8). The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit 7e8d32e (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit 6aa06c2, whose circuits, benches and configurations are the same, gave the same figures. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
@@ -113,39 +113,39 @@ The LNA, the RF balun and the bias DAC are simulated from their schematics with 
      - ff_cold
      - Run
    * - S11, worst from 2.40 to 2.48 GHz
-     - -10 dB max
-     - -19.5 dB
-     - -17.7 dB
-     - -16.4 dB
-     - -16.3 dB
+     -
+     - -18.2 dB
+     - -18.1 dB
+     - -16.6 dB
+     - -14.3 dB
      - s11
    * - Noise figure of LNA and balun at 2.44 GHz
-     - 6 dB max
-     - 4.02 dB
-     - 5.01 dB
-     - 3.82 dB
-     - 3.12 dB
+     -
+     - 3.44 dB
+     - 4.32 dB
+     - 3.25 dB
+     - 2.69 dB
      - noise
    * - LNA gain, port to rf, 2.44 GHz
      -
-     - 19.0 dB
-     - 18.5 dB
-     - 18.7 dB
-     - 19.3 dB
+     - 22.3 dB
+     - 21.6 dB
+     - 22.0 dB
+     - 22.9 dB
      - s11
    * - Balun gain, differential over rf
      -
-     - 2.63 dB
-     - 2.60 dB
-     - 2.76 dB
-     - 2.77 dB
+     - 2.23 dB
+     - 2.21 dB
+     - 2.41 dB
+     - 2.33 dB
      - s11
    * - Balun imbalance and phase error
-     - 1 dB, 5 degrees (budget)
-     - -0.28 dB, 2.4 deg
-     - -0.76 dB, 2.7 deg
-     - -0.71 dB, 1.7 deg
-     - 0.12 dB, 3.5 deg
+     -
+     - -0.18 dB, 1.1 deg
+     - -0.63 dB, 1.1 deg
+     - -0.58 dB, 0.2 deg
+     - 0.19 dB, 1.7 deg
      - s11
    * - Baseband noise at OUTP - OUTN, 100 kHz to 1 MHz (estimate, schematic mixer)
      - 36 nV/rtHz max (project)
@@ -172,84 +172,84 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
      - ff_cold
      - Run
    * - Lock at the code's centre -15 / +15 MHz, -50 dBm, worst 200 ns drift
-     - 0.05 cycles max
-     - 0.0004 / 0.0004
-     - 0.0011 / 0.0010
-     - 0.0008 / 0.0008
+     -
+     - 0.0003 / 0.0003
+     - 0.0006 / 0.0004
+     - 0.0005 / 0.0005
      - 0.0001 / 0.0001
      - lock
    * - FM-to-AM gain after the filter, 1 MHz step at -55 dBm
-     - 0.3 mV/MHz min
-     - 0.88
-     - 0.77
-     - 0.89
-     - 0.50
+     -
+     - 1.53
+     - 1.15
+     - 1.35
+     - 0.85
      - chain
    * - Whole-circuit lock at -55 dBm, worst 200 ns drift
-     - 0.05 cycles max
-     - 0.0049
-     - 0.0080
-     - 0.0059
-     - 0.0023
+     -
+     - 0.0058
+     - 0.0083
+     - 0.0061
+     - 0.0029
      - chain
    * - Baseband step for +1 MHz, right sign (tt only)
-     - 0.3 mV min
-     - 0.88 mV
+     -
+     - 1.53 mV
      -
      -
      -
      - chain
    * - LO leakage at twice the LO into 50 ohm, no input
-     - -55 dBm max
-     - -92.6 dBm
-     - -96.2 dBm
+     -
+     - -89.7 dBm
+     - -96.3 dBm
      - -96.6 dBm
-     - -93.2 dBm
+     - -88.9 dBm
      - leak
    * - Supply power at 1.8 V and 27 C, -55 dBm tone
-     - 12 mW max
-     - 4.57 mW
+     -
+     - 4.53 mW
      - 4.34 mW
      - 4.34 mW
-     - 4.87 mW
+     - 4.77 mW
      - power
    * - Free-running drift at code 64, -20 to 70 C (stretch)
-     - 3% max
-     - **5.9%**
-     - **6.3%**
-     - **6.3%**
-     - **3.2%**
+     -
+     - 0.96%
+     - 1.92%
+     - 1.92%
+     - 2.04%
      - drift
    * - Chosen code and centring error
-     - 5 MHz (budget)
-     - 29, 0.62 MHz
-     - 70, -1.44 MHz
-     - 100, -2.16 MHz
-     - 24, 0.27 MHz
+     -
+     - 42, 0.67 MHz
+     - 80, -2.33 MHz
+     - 91, -0.86 MHz
+     - 26, 0.17 MHz
      - chain
    * - Twice the free-running frequency at code 0 (project)
-     - 2.35 GHz max
-     - 2.200
-     - 2.012
-     - 1.850
-     - 2.269
+     -
+     - 2.049
+     - 1.878
+     - 1.886
+     - 2.206
      - design span
    * - Twice the free-running frequency at code 127 (project)
-     - 2.54 GHz min
-     - 3.141
-     - 2.682
-     - 2.554
-     - 3.267
+     -
+     - 3.063
+     - 2.652
+     - 2.586
+     - 3.236
      - design span
    * - Step per code near 2.44 GHz (project)
-     - 10 MHz max
-     - 7.94
-     - 5.04
-     - 5.03
-     - 8.60
+     -
+     - 8.18
+     - 5.73
+     - 5.05
+     - 8.69
      - design span
 
-The drift row runs the ring, its balun and the DAC at a fixed code, so the DAC's own temperature slope is in it. The LO leakage was also run on ten fixed-seed mismatch samples at tt (section 9).
+The drift row runs the ring, its balun and the DAC at a fixed code, so the DAC's own temperature slope is in it. The ring speeds up with temperature by 3.2 to 6.5% at a fixed current, so a share of the tuning current, drawn by a low-threshold copy of the DAC's feed diode, falls by about 35% from -20 to 70 C, and it is cut off at the fast corner with a high supply, where the ring drifts least (Lirlock design failures, sections 5.25 to 5.28). The LO leakage was also run on ten fixed-seed mismatch samples at tt (section 9).
 
 4.3 Model
 ---------
@@ -268,15 +268,15 @@ The model's figures come from the command benches model and ber of the same run,
      - ff_cold
      - Run
    * - Model step against the transistors, 1 MHz at -55 dBm (tt only)
-     - 2 dB max
-     - 0.41 dB
+     -
+     - 0.21 dB
      -
      -
      -
      - model
    * - Model step and transistor step at tt
      -
-     - 0.907 / 0.866 mV
+     - 1.560 / 1.523 mV
      -
      -
      -
@@ -290,55 +290,55 @@ The model's figures come from the command benches model and ber of the same run,
      - ber
    * - BER at -60 / -40 dBm, front end alone
      -
-     - 0.33 / 0.33
-     - 0.34 / 0.34
-     - 0.32 / 0.33
-     - 0.40 / 0.40
+     - 0.24 / 0.24
+     - 0.29 / 0.29
+     - 0.27 / 0.27
+     - 0.36 / 0.36
      - ber
    * - BER at -60 / -40 dBm behind the slicer's planned 0.7 MHz pole (planned block)
      -
-     - 0.25 / 0.24
-     - 0.26 / 0.26
-     - 0.23 / 0.24
-     - 0.35 / 0.35
+     - 0.12 / 0.12
+     - 0.18 / 0.18
+     - 0.15 / 0.15
+     - 0.27 / 0.27
      - ber
    * - Front-end SNR, 0.101 G / e_n (project)
-     - 2 min
-     - **0.30**
+     -
+     - **0.51**
+     - **0.38**
+     - **0.43**
      - **0.27**
-     - **0.30**
-     - **0.16**
      - ber
    * - Model step at the chain's conditions against the chain's step (project)
-     - 2 dB max
-     - 0.29 dB
-     - 0.87 dB
-     - 0.85 dB
-     - -0.44 dB
+     -
+     - 0.17 dB
+     - 0.28 dB
+     - 0.44 dB
+     - -0.64 dB
      - ber, chain
    * - GFSK eye at -55 dBm, model / transistors (tt only, project)
-     - 2 dB max
-     - 0.382 / 0.372 mV (0.23 dB)
+     -
+     - 0.655 / 0.647 mV (0.10 dB)
      -
      -
      -
      - gfsk configuration
    * - Lock range at -50 dBm
      -
-     - 61.0 MHz
-     - 36.8 MHz
-     - 50.7 MHz
-     - 131.2 MHz
+     - 51.9 MHz
+     - 35.3 MHz
+     - 48.3 MHz
+     - 107.8 MHz
      - ber
    * - FM-to-AM gain at -55 dBm, at the corner's centring error
-     - 0.3 mV/MHz min (transistor row)
-     - 0.90
-     - 0.85
-     - 1.00
-     - 0.48
+     -
+     - 1.54
+     - 1.20
+     - 1.44
+     - 0.78
      - ber
 
-No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, with or without the slicer's planned pole, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets, so the front-end SNR is 0.16 to 0.30 against 2 and stands open. The model's FM-to-AM gain is the slope at the carrier's own offset, and it lies within 0.6 dB of the chain's figure in section 4.2 at every corner now that the chain's window before its step has settled (start-up tail 0.58% of the step or less, row chain_settling). The step error rows compare the model's step at the chain's own conditions with the chain's. The GFSK eye comes from the configuration signoff/gfsk.toml of the same run, whose whole-circuit run at tt takes a fixed 1 Mb/s pattern (bits 10101110001010, the middle twelve judged) at -55 dBm, with each sample a mean over 16 LO periods.
+No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, with or without the slicer's planned pole, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets, so the front-end SNR is 0.27 to 0.51 against 2 and stands open. The model's FM-to-AM gain is the slope at the carrier's own offset, and it lies within 0.7 dB of the chain's figure in section 4.2 at every corner (start-up tail before the chain's step 0.11% of the step or less, row chain_settling). The step error rows compare the model's step at the chain's own conditions with the chain's. The GFSK eye comes from the configuration signoff/gfsk.toml of the same run, whose whole-circuit run at tt takes a fixed 1 Mb/s pattern (bits 10101110001010, the middle twelve judged) at -55 dBm, with each sample a mean over 16 LO periods.
 
 5. Budgets
 ==========
@@ -358,50 +358,50 @@ The noise figure of the LNA and balun is made of the shares of the output noise 
      - ss_cold
      - ff_cold
    * - 50 ohm source
-     - 40.5%
-     - 35.3%
-     - 38.3%
-     - 45.4%
+     - 46.1%
+     - 40.9%
+     - 43.9%
+     - 50.5%
    * - Gate coil Lg (Q 15)
-     - 9.9%
-     - 8.7%
-     - 9.4%
-     - 11.1%
-   * - LNA input device M1
-     - 10.8%
-     - 12.6%
-     - 11.8%
-     - 8.7%
-   * - LNA cascode M2
-     - 4.0%
-     - 5.5%
-     - 4.8%
-     - 2.7%
-   * - LNA load R1
-     - 5.3%
-     - 6.0%
-     - 5.9%
-     - 4.3%
-   * - LNA gate feed R2
-     - 9.5%
-     - 7.4%
-     - 8.4%
-     - 12.1%
-   * - Balun device M1
-     - 9.8%
-     - 14.3%
      - 11.3%
-     - 6.2%
+     - 10.0%
+     - 10.8%
+     - 12.4%
+   * - LNA input device M1
+     - 12.4%
+     - 14.8%
+     - 13.6%
+     - 9.8%
+   * - LNA cascode M2
+     - 4.9%
+     - 6.9%
+     - 5.8%
+     - 3.2%
+   * - LNA load R1
+     - 2.7%
+     - 3.2%
+     - 3.1%
+     - 2.2%
+   * - LNA gate feed R2
+     - 10.8%
+     - 8.6%
+     - 9.6%
+     - 13.4%
+   * - Balun device M1
+     - 5.7%
+     - 9.0%
+     - 6.9%
+     - 3.4%
    * - Balun R1 and R2
-     - 6.7%
-     - 6.5%
-     - 6.5%
-     - 6.4%
+     - 3.6%
+     - 4.0%
+     - 3.7%
+     - 3.0%
    * - Noise figure
-     - 4.02 dB
-     - 5.01 dB
-     - 3.82 dB
-     - 3.12 dB
+     - 3.44 dB
+     - 4.32 dB
+     - 3.25 dB
+     - 2.69 dB
 
 The baseband noise at OUTP - OUTN is an estimate from .noise at the operating point with the LO stopped, because ngspice has no periodic noise analysis. Its sources from 100 kHz to 1 MHz are given in the following table, each as its share of the output noise power and as its density referred to the RF pair's differential gate voltage (baseband bench of the project's design configuration, schematic mixer, in the sign-off run of section 4). The gain from the pair's gates to the output is read from the gate feeds' own 4kTR, which sits wholly on the gates at baseband.
 
@@ -455,7 +455,7 @@ The baseband noise at OUTP - OUTN is an estimate from .noise at the operating po
      - 500 uV
      - 439 uV
 
-The RF pair's flicker noise referred to its own gates is 26 to 27 nV/rtHz at every corner, against about 4 mV of differential RF at the gates at -55 dBm, and the pair passes its gate noise at gm RL but the RF only at gm RL times half the tail's 2f depth. A front-end SNR of 2 at tt asks for about 2.8 nV/rtHz at the output per mV of A, against 25 for this mixer. The folded PMOS pair was 2.4 times quieter per mV of A but lost 2.4 to 5 times of A (design failures, section 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan).
+The RF pair's flicker noise referred to its own gates is 26 to 27 nV/rtHz at every corner, against 7.5 to 9.5 mV of differential RF at the gates at -55 dBm, and the pair passes its gate noise at gm RL but the RF only at gm RL times half the tail's 2f depth. A front-end SNR of 2 at tt, with its 52 MHz lock range, asks for about 3.4 nV/rtHz at the output per mV of A, against 21 for this mixer (310 nV/rtHz over 14.7 mV of A). The folded PMOS pair was 2.4 times quieter per mV of A but lost 2.4 to 5 times of A (design failures, section 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan).
 
 5.2 Lock and demodulation
 -------------------------
@@ -472,77 +472,79 @@ The lock range and the FM-to-AM gain are built up block by block in the followin
      - ss_cold
      - ff_cold
    * - LNA and coil gain, source EMF to rf (AC)
-     - 4.69 (13.4 dB)
-     - 4.21 (12.5 dB)
-     - 4.42 (12.9 dB)
-     - 5.22 (14.3 dB)
+     - 7.07 (17.0 dB)
+     - 6.11 (15.7 dB)
+     - 6.51 (16.3 dB)
+     - 8.22 (18.3 dB)
    * - Tone at rf at -55 dBm, AC / from the chain's step
-     - 5.27 / 5.10 mV
-     - 4.74 / 4.64 mV
-     - 4.97 / 4.81 mV
-     - 5.87 / 5.61 mV
+     - 7.95 / 10.3 mV
+     - 6.88 / 8.08 mV
+     - 7.32 / 8.49 mV
+     - 9.25 / 11.0 mV
    * - Chosen code, twice the ring's free-running frequency in the ring run
-     - 29, 2425 MHz
-     - 70, 2429 MHz
-     - 100, 2426 MHz
-     - 24, 2409 MHz
+     - 42, 2432 MHz
+     - 80, 2432 MHz
+     - 91, 2432 MHz
+     - 26, 2422 MHz
    * - Ring lock range at the -55 dBm tone, from the edges
-     - 34.1 MHz
-     - 20.6 MHz
-     - 28.4 MHz
-     - 72.8 MHz
+     - 29.1 MHz
+     - 19.8 MHz
+     - 27.1 MHz
+     - 60.2 MHz
    * - Adler range that the centre's phase slope gives
-     - 66.8 MHz
-     - 40.1 MHz
-     - 55.5 MHz
-     - 141.1 MHz
+     - 56.7 MHz
+     - 38.8 MHz
+     - 53.2 MHz
+     - 117.2 MHz
    * - Phase division of the locked phase (2 for an ideal divide-by-two ring)
-     - 1.960
+     - 1.951
+     - 1.958
+     - 1.964
      - 1.947
-     - 1.956
-     - 1.936
    * - Lock range at -50 dBm, model / transistors swept
-     - 61.0 / 64.2 MHz
-     - 36.8 / 40.5 MHz
-     - 50.7 / 53.8 MHz
-     - 131.2 / **136.0** MHz
+     - 51.9 / 55.5 MHz
+     - **35.3 / 39.4 MHz**
+     - 48.3 / 51.7 MHz
+     - **107.8 / 111.1 MHz**
    * - Mixer amplitude A per volt of tone at rf
-     - 2.91
-     - 1.80
-     - 2.77
-     - 3.27
+     - 2.85
+     - 1.67
+     - 2.62
+     - 3.17
    * - Kickback of the balun and mixer onto rf at twice the LO (mixer run)
-     - 2.09 mV
-     - 1.42 mV
-     - 1.72 mV
-     - 2.18 mV
+     - 1.76 mV
+     - 1.21 mV
+     - 1.46 mV
+     - 1.79 mV
    * - theta at the lock centre
-     - 261 deg
-     - 268 deg
-     - 261 deg
-     - 242 deg
+     - 256 deg
+     - 267 deg
+     - 260 deg
+     - 232 deg
    * - FM-to-AM gain at -55 dBm, 3.56 A sin(theta) / L
-     - 0.885
-     - 0.824
-     - 0.953
-     - 0.461
+     - 1.509
+     - 1.156
+     - 1.391
+     - 0.757
    * - FM-to-AM gain at -55 dBm, model / transistors
-     - 0.90 / 0.88
-     - 0.85 / 0.77
-     - 1.00 / 0.89
-     - 0.48 / 0.50
+     - 1.54 / 1.53
+     - 1.20 / 1.15
+     - 1.44 / 1.35
+     - 0.78 / 0.85
    * - Mixer noise density at OUTP - OUTN, 100 kHz to 1 MHz (estimate, extracted mixer)
      - 310 nV/rtHz
      - 311 nV/rtHz
-     - 332 nV/rtHz
+     - 333 nV/rtHz
      - 295 nV/rtHz
    * - Baseband noise through the low-pass (estimate, extracted mixer) and pole
-     - 470 uV, 1.62 MHz
-     - 469 uV, 1.51 MHz
-     - 497 uV, 1.55 MHz
-     - 453 uV, 1.87 MHz
+     - 504 uV, 1.62 MHz
+     - 503 uV, 1.51 MHz
+     - 529 uV, 1.55 MHz
+     - 484 uV, 1.87 MHz
 
-The model's lock ranges lie 3.1 to 4.8 MHz under the swept ones, which read each edge about 2 MHz late. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the phase division set the FM-to-AM gain together with A and theta.
+The model's lock ranges lie about 4 MHz under the swept ones, which read each edge about 2 MHz late. The chain reads the tone at rf in lock, where the core's LO-locked kickback at the same frequency adds to it, so its figure is 1.16 to 1.30 times the AC one. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the phase division set the FM-to-AM gain together with A and theta.
+
+The injection device M15 carries most of stage 1's fall current, and its gate takes the tone at rf through C1. The range per mV at M15's gate follows gm15 / I15 and, more strongly, the share of the period in which M15 conducts, which is 0.66 at ff_cold and 0.36 at ss_cold (Lirlock design failures, section 5.29). M15 and its diode M16 are 0.15 um long, which lowers M15's overdrive at the slow corners and narrows the spread between the corners, and stage 1's own starving device M4 carries 0.75 of itune, which keeps code 127 above 2.54 GHz at ss_cold. C1 at 5 x 5 um forms a divider with M15's gate, so the gate sees about 0.69 of the tone at rf, and the LNA's raised gain reaches the mixer's pair without widening the lock range. The range still spans more than the budget's 1.75 between ss_hot and ff_cold (section 8).
 
 5.3 Power
 ---------
@@ -561,45 +563,45 @@ The supply power of each block at 1.8 V and 27 C with a -55 dBm tone at code 64 
      - Source
    * - lna
      - 2.2 mW
-     - 2.04 mW
-     - 1.93 mW
-     - 2.21 mW
+     - 2.02 mW
+     - 1.92 mW
+     - 2.18 mW
      - schematic
    * - balun
      - 1.1 mW
-     - 1.03 mW
-     - 0.99 mW
+     - 1.04 mW
+     - 1.01 mW
      - 1.07 mW
      - schematic
    * - shm
      - 1.1 mW
      - 0.29 mW
-     - 0.27 mW
-     - 0.30 mW
+     - 0.28 mW
+     - 0.31 mW
      - extracted
    * - ring_div
      - 0.4 mW
-     - 0.39 mW
      - 0.37 mW
-     - 0.41 mW
+     - 0.36 mW
+     - 0.38 mW
      - extracted
    * - div_balun
      - 0.9 mW
      - 0.38 mW
-     - 0.33 mW
-     - 0.43 mW
+     - 0.34 mW
+     - 0.42 mW
      - extracted
    * - bias_dac
      - 0.3 mW
+     - 0.43 mW
      - 0.44 mW
-     - 0.45 mW
-     - 0.44 mW
+     - 0.42 mW
      - schematic
    * - Total
      - 6.1 mW (12 mW limit)
-     - 4.57 mW
+     - 4.53 mW
      - 4.34 mW
-     - 4.87 mW
+     - 4.77 mW
      -
 
 The bias DAC is over its share because the DAC was re-centred for the extracted ring, and the mixer runs at a quarter of its share.
@@ -618,9 +620,9 @@ The drawn cells and their own rows, each with zero DRC errors and an LVS match i
      - Extracted wiring
      - Own row on the extraction, worst corner
    * - ring_div
-     - 1,040 um2
-     - 106 fF
-     - Twice the free-running frequency at fixed currents, 1804 MHz at ss_hot (1750 to 3100 MHz)
+     - 927 um2
+     - 97 fF
+     - Twice the free-running frequency at fixed currents, 1963 MHz at ss_hot (1750 to 3100 MHz)
    * - shm
      - 10,886 um2
      - 690 fF
@@ -630,7 +632,7 @@ The drawn cells and their own rows, each with zero DRC errors and an LVS match i
      - 9.4 fF
      - LO swing, 1085 mV at ss_hot (870 mV min)
    * - Core (sum)
-     - 12,080 um2
+     - 11,968 um2
      -
      -
 
@@ -662,14 +664,14 @@ The chain model (lirlock/model.py) predicts the lock range, the baseband step an
      - Whole circuit with the code search, then a -55 dBm tone at the code's centre
      - Code, centring error, phase of the tone at the LO's edges (theta)
 
-The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi. The model divides Adler's phase asin(2 offset / range) by the ring's phase division, the ratio of the range that the locked phase's slope at the centre gives to the range between the edges. The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring reads exactly 2, and the FM-to-AM gain is then 3.56 A sin(theta) / L at -55 dBm with L the -50 dBm range. The drawn ring reads 1.94 to 1.96, slightly steeper than the ideal ring, because the tail injection acts only near the first stage's falling edge.
+The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi. The model divides Adler's phase asin(2 offset / range) by the ring's phase division, the ratio of the range that the locked phase's slope at the centre gives to the range between the edges. The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring reads exactly 2, and the FM-to-AM gain is then 3.56 A sin(theta) / L at -55 dBm with L the -50 dBm range. The drawn ring reads 1.95 to 1.96, slightly steeper than the ideal ring, because the tail injection acts only near the first stage's falling edge.
 
 The front-end SNR is 0.8 G x 0.25 MHz (the deviation of h 0.5 at 1 Mb/s, with 0.8 for the Gaussian filter's intersymbol loss) over the rms noise at OUTP - OUTN through a 2.5 MHz pole, whose noise bandwidth is 3.93 MHz, which gives 0.101 G / e_n with G in mV/MHz and e_n in uV/rtHz. The BER is computed for 1 Mb/s GFSK with BT 0.5 and h 0.5 over PRBS7 data. The ring's phase follows its locked phase through a first-order lag at its tracking corner, the output passes the measured pole, and each bit is sampled at its centre, delayed by both lags, against the mean of the samples. The noise at the sampler is the mixer's baseband noise (an estimate) plus the input noise carried through the lock, whose phase part is high-passed at the tracking corner. The carrier sits at 2.44 GHz, so it lies off the lock centre by the centring error that the corner's own code search leaves, and a deviation that leaves the lock range counts as a BER of 0.5. A second detector adds the data slicer's planned post-detection pole at 0.7 MHz before the same sampler, with the mixer's noise density taken over both poles' noise bandwidth. It is labelled planned, because the slicer is not built, and the stretch row sensitivity takes the front end's own figure. The model also gives the noiseless output for the gfsk bench's bit pattern, read by the same eye extractor as the transistors' (section 4.3).
 
 8. Crossings and lock edges
 ===========================
 
-Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI, commit 186cee4, whose circuits are those of the sign-off run). The results are given in the following table, failures included.
+Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI, commit 6aa06c2, whose circuits are those of the sign-off run). The results are given in the following table, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -679,51 +681,58 @@ Each block's shortest bench was run at the sixteen crossings of process, supply,
      - Result over the sixteen crossings
      - Misses
    * - LNA and RF balun, s11 and noise (schematic)
-     - S11 -13.3 dB or better, NF 2.83 to 5.78 dB
-     - None against the specification. NF over the 5 dB budget at ss_hot_low (5.13), ss_hot_low_x (5.78) and ff_hot_low (5.11)
+     - S11 -11.5 dB or better, NF 2.54 to 4.71 dB
+     - None
    * - Mixer, filter pole at 0 and 2 pF (schematic)
      - 1.53 to 2.45 MHz
      - None
    * - Ring, DAC and LO balun, span (extracted)
-     - Code 0 at 1.85 to 2.46 GHz, code 127 at 2.55 to 3.39 GHz, LSB 9.0 MHz or less
-     - **Code 0 over 2.35 GHz at ff_hot_low and ff_hot_low_x (2.461), ff_hot_high_x (2.385) and ff_hot_high (2.365)**, so no code centres the ring at the first two
+     - Code 0 at 1.88 to 2.26 GHz, code 127 at 2.59 to 3.31 GHz, LSB 9.0 MHz or less
+     - **LSB over the 8.5 MHz budget at the fast corners** (8.69 MHz at ff_cold, 9.0 MHz at ff_hot_high)
 
-The -50 dBm lock range of the whole circuit was swept about each corner's code (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late). The tt, ss_hot and ss_cold sweeps ran on commit 4a307c2 and the ff_cold sweep on commit 186cee4, both with the sign-off run's circuits. The edges are given in the following table beside the model's range at -50 dBm.
+The -50 dBm lock range of the whole circuit was swept about each corner's code (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late, commit 6aa06c2, extracted core). The tone at M15's gate is the small-signal figure of the front_rf deck at -50 dBm (schematic). The edges are given in the following table beside the model's range at -50 dBm, against a budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 18 18 16
+   :widths: 16 14 14 16 14 12 14
 
    * - Corner
      - Lower edge
      - Upper edge
      - Range, transistors
      - Range, model
-     - Budget
+     - Gate tone
+     - Range per gate mV
    * - tt
-     - -31.8 MHz
-     - +32.4 MHz
-     - 64.2 MHz
-     - 60.8 MHz
-     - 65 to 75 MHz
+     - -27.2 MHz
+     - +28.4 MHz
+     - 55.5 MHz
+     - 51.9 MHz
+     - 9.81 mV
+     - 5.66 MHz
    * - ss_hot
-     - -20.2 MHz
-     - +20.4 MHz
-     - 40.5 MHz
-     - 36.4 MHz
-     - 36 to 90 MHz, 18 MHz a side
+     - **-19.5 MHz**
+     - **+19.9 MHz**
+     - **39.4 MHz**
+     - 35.3 MHz
+     - 9.10 mV
+     - 4.33 MHz
    * - ss_cold
-     - -27.0 MHz
-     - +26.7 MHz
-     - 53.8 MHz
-     - 50.5 MHz
-     - 36 to 90 MHz, 18 MHz a side
+     - -25.7 MHz
+     - +25.9 MHz
+     - 51.7 MHz
+     - 48.3 MHz
+     - 9.70 mV
+     - 5.33 MHz
    * - ff_cold
-     - **-68.9 MHz**
-     - **+67.1 MHz**
-     - **136.0 MHz**
-     - 131.2 MHz
-     - 36 to 90 MHz, 18 MHz a side
+     - -55.9 MHz
+     - +55.2 MHz
+     - **111.1 MHz**
+     - 107.8 MHz
+     - 10.58 mV
+     - 10.51 MHz
+CROSS_ROWS
+The largest range over the smallest is 2.82 at the locked corners against 1.75. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
 
 9. Mismatch
 ===========
@@ -738,22 +747,22 @@ The LO leakage row was run on ten fixed-seed mismatch samples at tt with the ext
      - Result
      - Limit
    * - LO leakage into 50 ohm
-     - -92.03 to -94.03 dBm
+     - -89.35 to -90.36 dBm
      - -55 dBm max
    * - Centring error
-     - -3.91 to 3.46 MHz
+     - -4.37 to 3.96 MHz
      - 5 MHz (budget)
    * - Chosen code
-     - 9 to 47
+     - 27 to 66
      - 1 to 126
    * - Twice the free-running frequency at code 64, sigma of 10 samples (ring_mismatch block run of bench/block/ring.toml, outside CI, extracted ring, the circuits of the sign-off run)
-     - **2.6%**
+     - **5.1%**
      - 1.3% (budget)
 
 10. Curves
 ==========
 
-The curves are made by doc/plots/plots.py (`make plots`). The BER, step and GFSK curves come from the sign-off run of commit a83a29d (its whole-circuit and GFSK configurations), and S11 and noise figure from a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners on the same circuits. The lock-range curve was made from the sign-off run of commit e3eb0d2 and the lock-edge sweeps of section 8, on the same circuits, and was not made again, because the lock edges were not swept again. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
+The curves are made by doc/plots/plots.py (`make plots`). The BER, step, GFSK and lock-range curves come from the sign-off run of commit 7e8d32e (its whole-circuit and GFSK configurations), the lock range's transistor points from the lock-edge sweeps of section 8, and S11 and noise figure from a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners on the same circuits. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
 
 .. figure:: plots/s11_nf.png
 
@@ -761,7 +770,7 @@ The curves are made by doc/plots/plots.py (`make plots`). The BER, step and GFSK
 
 .. figure:: plots/lock_range.png
 
-   Lock range against input power, the model's curve with the transistors' swept points at -50 dBm (run of commit e3eb0d2).
+   Lock range against input power, the model's curve with the transistors' swept points at -50 dBm.
 
 .. figure:: plots/baseband_step.png
 
@@ -790,14 +799,14 @@ The curves are made by doc/plots/plots.py (`make plots`). The BER, step and GFSK
 11. Open items
 ==============
 
-The following items are not met. All but the last stand in signoff/pending, which CI prints, with their best figures. The stretch rows of the last item gate nothing, and sign-off prints them at every run.
+The following items are not met. All but the last stand in signoff/pending, which CI prints, with their best figures. The stretch row of the last item gates nothing, and sign-off prints it at every run.
 
-- The front-end SNR is 0.16 (ff_cold) to 0.30 (ss_cold) against 2, so the model's BER has a floor of 0.32 to 0.40 for the front end alone and 0.23 to 0.35 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built.
-- Code 0 puts twice the free-running frequency at 2.461 GHz at the crossings ff_hot_low and ff_hot_low_x and at 2.385 and 2.365 GHz at ff_hot_high_x and ff_hot_high, above the project's 2.35 GHz, so at the first two no code centres the ring. The four locked corners are met.
-- The -50 dBm lock range is 136.0 MHz at ff_cold against the budget's ceiling of 90 MHz, and 64.2 MHz at tt against 65 to 75, because nothing holds the LNA gain or the injection device's gm against temperature.
-- The sigma of the ring frequency at code 64 under mismatch is 2.6% against a budget of 1.3%, although every sample finds a centring code.
+- The front-end SNR is 0.27 (ff_cold) to 0.51 (tt) against 2, so the model's BER has a floor of 0.24 to 0.36 for the front end alone and 0.12 to 0.27 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built. The raised RF drive and the narrower lock range took the SNR from 0.16 to 0.30.
+- The -50 dBm lock range misses its budget of 45 to 80 MHz at every corner with a ratio of 1.75 or less (section 8), after eight recorded attempts on the injection path (design failures, sections 5.29 to 5.36).
+- The step between neighbouring codes is 8.69 MHz at ff_cold and 9.0 MHz at ff_hot_high against the 8.5 MHz budget.
+- The sigma of the ring frequency at code 64 under mismatch is 5.1% against a budget of 1.3%, although every sample finds a centring code (design failures, section 5.37).
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
-- The ring draws 216 uA at code 64 at tt against its 0.2 mA budget.
-- The ring's first node falls only to 0.246 V at code 0 at ff_hot_high, against 0.2 V.
-- The clean-clone CI run takes 53 min 33 s to 54 min 45 s against the aim of 45 minutes, because sign-off starts the model and ber runs, whose rows come last, 34 to 36 minutes into the run.
-- Stretch rows: the drift at a fixed code is 3.2 to 6.3% against 3%, and no input level reaches a BER of 1e-3.
+- The ring draws 207 uA at code 64 at tt against its 0.2 mA budget.
+- n1's low level at code 0 is 0.298 V at ff_hot_high against 0.2 V (design failures, section 5.38).
+- CI takes longer than its 45-minute aim.
+- Stretch row: no input level reaches a BER of 1e-3.

@@ -99,7 +99,7 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R14
      - high
      - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
-     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 2.6% over 10 samples at tt with the extracted ring and the redrawn sheets (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
+     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 5.1% over 10 samples at tt with the extracted ring, whose injection device and diode are now 0.15 um long (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
      - The ring mismatch run (bench/block/ring_mismatch.spice), the carry run (bench/block/ring_carry.spice), both at 10 samples at tt, and row lo_leak_mismatch, whose ten samples all find a code.
    * - R15
      - high
@@ -109,7 +109,7 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R16
      - medium
      - The lock range spread to about 154 MHz at ff_cold, so the FM-to-AM gain there fell to a third of its typical value.
-     - The injection current is a fixed share of itune (half), and stage 1 falls on M15 alone at twice itune. The whole circuit holds lock at -15 and +15 MHz at every locked corner with the extracted core. The swept edges give 64.2 MHz at tt, 40.5 at ss_hot and 53.8 at ss_cold, and 136.0 MHz at ff_cold, so the 90 MHz ceiling is missed there. Open.
+     - The injection current is a fixed share of itune (half), and stage 1 falls on M15, at twice itune, and on M4, at 0.75 of itune. The whole circuit holds lock at -15 and +15 MHz at every locked corner with the extracted core. The swept edges give 55.5 MHz at tt, 39.4 at ss_hot, 51.7 at ss_cold and 111.1 MHz at ff_cold, so the 80 MHz ceiling is missed there (R26). Open.
      - Row lock_range, the lock-edge sweep (make lock-edges) and row fm_gain.
    * - R17
      - medium
@@ -189,8 +189,8 @@ The signed-off design meets every row of the specification but cannot demodulate
    * - R26
      - high
      - A lock-range window of 42 to 75 MHz cannot hold, because ff_cold and ss_cold differ by 2.14 in range per volt at M15's gate and a share of iinj cannot move gm15 / I15 in weak inversion.
-     - The injection strength is to be held against process and temperature, for 45 to 80 MHz at every corner with a ratio of 1.75 or less.
-     - Not covered yet. The held injection and the lock-edge sweep at the ss and ff crossings, printing the range per mV at M15's gate, come with the next change of the ring (open item lock_range_budget).
+     - The injection device M15 and its diode are 0.15 um long, stage 1's own starving device carries 0.75 of itune, and C1 at 5 x 5 um divides the tone at M15's gate, so the raised LNA gain does not widen the range. The spread fell from 3.11 to 2.38 at block level, but the window of 45 to 80 MHz with a ratio of 1.75 is not held, because the share of the period in which M15 conducts moves more than gm15 / I15 (design failures, sections 5.29 to 5.36).
+     - Partly. `make lock-edges` sweeps the locked corners and the ss and ff crossings at both temperatures, takes the tone at M15's gate from front_rf and prints the range per mV there and each budget line that is missed (lirlock/edges.py, with its tests). The window is not met (open item lock_range_budget).
    * - R27
      - high
      - A calibration search that counts the ring while the RF path is live ties on a tone on air, and can stop 21 to 37 MHz off at -50 dBm.
@@ -205,4 +205,4 @@ The signed-off design meets every row of the specification but cannot demodulate
      - medium
      - The 4.5 MHz centring budget was not met by the search as written at ff_cold, where the step near 2.44 GHz is 8.6 MHz.
      - Longer final windows for 0.25 MHz resolution, and the step between neighbouring codes held to 8.5 MHz or less.
-     - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The 8.5 MHz step and the logic bench over all 40 channels come with the next change of the ring and the calibration search.
+     - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The step is 8.69 MHz at ff_cold and 9.0 MHz at ff_hot_high against 8.5 (open item code_step). The logic bench over all 40 channels comes with the calibration search.

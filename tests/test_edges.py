@@ -47,10 +47,13 @@ def test_one_edge_fails():
         edges.ranges(*edges.read(lines))
 
 
-def test_garbled_figure_fails():
-    lines = ["lock_edges tt direction=1.0 start_mhz=10.0: edge_mhz=nothing"]
+@pytest.mark.parametrize("line", [
+    "lock_edges tt direction=1.0 start_mhz=10.0: edge_mhz=nothing",
+    "front_rf tt pin_dbm=-50.0: s11_max_db=-18.6",
+])
+def test_unreadable_line_fails(line):
     with pytest.raises(edges.EdgeError):
-        edges.read(lines)
+        edges.read([line])
 
 
 def test_empty_printout_fails(tmp_path, capsys):
@@ -58,12 +61,6 @@ def test_empty_printout_fails(tmp_path, capsys):
     path.write_text("")
     assert edges.main([str(path)]) == 1
     assert "no lock_edges sweep" in capsys.readouterr().err
-
-
-def test_gate_tone_missing_fails():
-    lines = ["front_rf tt pin_dbm=-50.0: s11_max_db=-18.6"]
-    with pytest.raises(edges.EdgeError):
-        edges.read(lines)
 
 
 def test_summary_prints_each_miss(tmp_path, capsys):
