@@ -70,10 +70,11 @@ crossings: netlists layout
 
 # Both edges of the -50 dBm lock range at the locked corners and at the ss and ff
 # crossings of both temperatures, outside CI, with the small-signal tone at M15's
-# gate from front_rf. The fast corners hold lock 55 MHz out, so their sweeps start
-# 20 MHz out; ss_hot loses lock under 20 MHz out, so the others start 10 MHz out.
-EDGE_SLOW := tt,ss_hot,ss_cold,ss_hot_high,ss_cold_high
-EDGE_FAST := ff_cold,ff_hot_low,ff_cold_low
+# gate from front_rf. ff_cold holds lock 55 MHz out, so the cold ff sweeps start
+# 20 MHz out; ss_hot and ff_hot_low lose lock under 20 MHz out, so the others
+# start 10 MHz out.
+EDGE_SLOW := tt,ss_hot,ss_cold,ss_hot_high,ss_cold_high,ff_hot_low
+EDGE_FAST := ff_cold,ff_cold_low
 lock-edges: venv netlists layout
 	signoff sim bench/block/chain.toml lock_edges --corner $(EDGE_SLOW) --at direction=-1,1 \
 	  --at start_mhz=10 -j 8 --out build/lock_edges | tee build/lock_edges.txt

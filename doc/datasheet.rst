@@ -690,7 +690,7 @@ Each block's shortest bench was run at the sixteen crossings of process, supply,
      - Code 0 at 1.88 to 2.26 GHz, code 127 at 2.59 to 3.31 GHz, LSB 9.0 MHz or less
      - **LSB over the 8.5 MHz budget at the fast corners** (8.69 MHz at ff_cold, 9.0 MHz at ff_hot_high)
 
-The -50 dBm lock range of the whole circuit was swept about each corner's code (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late, commit 6aa06c2, extracted core). The tone at M15's gate is the small-signal figure of the front_rf deck at -50 dBm (schematic). The edges are given in the following table beside the model's range at -50 dBm, against a budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
+The -50 dBm lock range of the whole circuit was swept about each corner's code at the locked corners and at the ss and ff crossings of both temperatures (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late, commit 6aa06c2, extracted core). The tone at M15's gate is the small-signal figure of the front_rf deck at -50 dBm (schematic). The edges are given in the following table beside the model's range at -50 dBm, against a budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
 
 .. list-table::
    :header-rows: 1
@@ -731,8 +731,36 @@ The -50 dBm lock range of the whole circuit was swept about each corner's code (
      - 107.8 MHz
      - 10.58 mV
      - 10.51 MHz
-CROSS_ROWS
-The largest range over the smallest is 2.82 at the locked corners against 1.75. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
+   * - ss_hot_high
+     - -29.4 MHz
+     - +30.6 MHz
+     - 60.0 MHz
+     -
+     - 10.07 mV
+     - 5.96 MHz
+   * - ss_cold_high
+     - -34.7 MHz
+     - +35.9 MHz
+     - 70.6 MHz
+     -
+     - 11.40 mV
+     - 6.19 MHz
+   * - ff_hot_low
+     - FHL_LOW
+     - +23.0 MHz
+     - FHL_RANGE
+     -
+     - 8.12 mV
+     - FHL_PER
+   * - ff_cold_low
+     - -26.2 MHz
+     - +27.3 MHz
+     - 53.4 MHz
+     -
+     - 8.94 mV
+     - 5.98 MHz
+
+The largest range over the smallest is 2.82 at the locked corners against 1.75, and the supply moves the range as much as the process does: ff at 1.62 V and -20 C holds 53.4 MHz against 111.1 MHz at 1.98 V. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
 
 9. Mismatch
 ===========
