@@ -746,12 +746,12 @@ The -50 dBm lock range of the whole circuit was swept about each corner's code a
      - 11.40 mV
      - 6.19 MHz
    * - ff_hot_low
-     - FHL_LOW
+     - **-21.9 MHz**
      - +23.0 MHz
-     - FHL_RANGE
+     - **44.8 MHz**
      -
      - 8.12 mV
-     - FHL_PER
+     - 5.52 MHz
    * - ff_cold_low
      - -26.2 MHz
      - +27.3 MHz
@@ -760,7 +760,7 @@ The -50 dBm lock range of the whole circuit was swept about each corner's code a
      - 8.94 mV
      - 5.98 MHz
 
-The largest range over the smallest is 2.82 at the locked corners against 1.75, and the supply moves the range as much as the process does: ff at 1.62 V and -20 C holds 53.4 MHz against 111.1 MHz at 1.98 V. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
+The largest range over the smallest is 2.82 at the locked corners against 1.75, and ff_hot_low (swept from 10 MHz out on its lower side) is just under the floor with 21.9 MHz on its nearer side. The supply moves the range as much as the process does: ff at 1.62 V and -20 C holds 53.4 MHz against 111.1 MHz at 1.98 V. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
 
 9. Mismatch
 ===========

@@ -258,7 +258,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    With M4 at 1.5 um, n1's low level at code 0 is 0.298 V at ff_hot_high, 0.307 V at ff_hot_high_x and 0.234 V at ff_cold_high (ring_swing on bench/block/ring_swing.toml, commit 6aa06c2), against 0.2 V, where it was 0.246 and 0.201 V before. At the locked corners and every low-supply crossing it is 0.14 V or less. The ring oscillates and the search centres it at those crossings. This is open.
 
 5.39 Lock range window missed with the raised LNA gain
-   The LNA's raised gain brings 1.37 to 1.46 times the tone to rf, so C1 was cut from 10 x 10 to 5 x 5 um, which leaves 0.69 of the tone at rf on M15's gate (front_rf at -50 dBm, 9.1 to 10.6 mV at the locked corners). The swept -50 dBm ranges (make lock-edges, commit 6aa06c2) are 55.5 MHz at tt, 39.4 at ss_hot, 51.7 at ss_cold and 111.1 at ff_cold, and 60.0, 70.6 and 53.4 MHz at ss_hot_high, ss_cold_high and ff_cold_low, so tt sits in its window but ss_hot is under 45 MHz with 19.5 MHz on its nearer side, ff_cold is over 80 MHz, and the ratio is 2.82 against 1.75. A larger C1 would lift ss_hot over the floor only with ff_cold near 130 MHz. The supply moves the range as much as the process does (53.4 MHz for ff at 1.62 V and -20 C), so a hold must also track the supply. This is open.
+   The LNA's raised gain brings 1.37 to 1.46 times the tone to rf, so C1 was cut from 10 x 10 to 5 x 5 um, which leaves 0.69 of the tone at rf on M15's gate (front_rf at -50 dBm, 9.1 to 10.6 mV at the locked corners). The swept -50 dBm ranges (make lock-edges, commit 6aa06c2) are 55.5 MHz at tt, 39.4 at ss_hot, 51.7 at ss_cold and 111.1 at ff_cold, and 60.0, 70.6, 44.8 and 53.4 MHz at ss_hot_high, ss_cold_high, ff_hot_low and ff_cold_low, so tt sits in its window but ss_hot is under 45 MHz with 19.5 MHz on its nearer side, ff_cold is over 80 MHz, and the ratio is 2.82 against 1.75. A larger C1 would lift ss_hot over the floor only with ff_cold near 130 MHz. The supply moves the range as much as the process does (53.4 MHz for ff at 1.62 V and -20 C), so a hold must also track the supply. This is open.
 
 6. Whole circuit
 ================
