@@ -68,12 +68,12 @@ crossings: netlists layout
 	signoff sim bench/block/shm_cross.toml pole -j 8 --out build/crossings/shm | tee build/crossings_shm.txt
 	signoff sim bench/block/ring_cross.toml span -j 8 --out build/crossings/ring | tee build/crossings_ring.txt
 
-# Both edges of the -50 dBm lock range at the locked corners and at the ss and ff
-# crossings of both temperatures, outside CI, with the small-signal tone at M15's
-# gate from front_rf. ff_cold holds lock 55 MHz out, so the cold ff sweeps start
-# 20 MHz out; ss_hot and ff_hot_low lose lock under 20 MHz out, so the others
-# start 10 MHz out.
-EDGE_SLOW := tt,ss_hot,ss_cold,ss_hot_high,ss_cold_high,ff_hot_low
+# Both edges of the -50 dBm lock range at the locked corners, at the ss and ff
+# crossings of both temperatures and at ss, 1.62 V, 70 C with low passives, outside
+# CI, with the small-signal tone at M15's gate from front_rf. ff_cold holds lock
+# 55 MHz out, so the cold ff sweeps start 20 MHz out; ss_hot, ff_hot_low and
+# ss_hot_low_x lose lock under 20 MHz out, so the others start 10 MHz out.
+EDGE_SLOW := tt,ss_hot,ss_cold,ss_hot_high,ss_cold_high,ff_hot_low,ss_hot_low_x
 EDGE_FAST := ff_cold,ff_cold_low
 lock-edges: venv netlists layout
 	signoff sim bench/block/chain.toml lock_edges --corner $(EDGE_SLOW) --at direction=-1,1 \

@@ -206,3 +206,8 @@ The signed-off design meets every row of the specification but cannot demodulate
      - The 4.5 MHz centring budget was not met by the search as written at ff_cold, where the step near 2.44 GHz is 8.6 MHz.
      - Longer final windows for 0.25 MHz resolution, and the step between neighbouring codes held to 8.5 MHz or less.
      - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The step is 8.69 MHz at ff_cold and 9.0 MHz at ff_hot_high against 8.5 (open item code_step). The logic bench over all 40 channels comes with the calibration search.
+   * - R30
+     - medium
+     - Lock at -15 and +15 MHz lost at ss, 1.62 V, 70 C with low passives: 14% less tone at M15's gate.
+     - M4 narrowed from 1.5 to 1.2 um.
+     - Row lock_range_low_x (signoff/crossing.toml); make lock-edges sweeps there.

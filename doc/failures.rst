@@ -119,7 +119,7 @@ Each failure met in design is kept here with its cause and its fix, by block.
    A first trial of the fallback (RF transconductors below a switching quad, driven by the doubler's drain voltage at twice the LO against its own low-passed mean) gave A of 8.28, 14.64 and 5.87 mV at tt, ff_cold and ss_hot, with a 2f swing of only 128 mV at the quad's gates. Wider switches (W 10, L 0.3, to hold their flicker) and 100 uA transconductors cut the swing to 87 mV and A to 6.88, 13.19, 4.50 and 7.12 mV (tt, ff_cold, ss_hot, ss_cold). The doubler's resistive load and the quad's gate capacitance set the 2f swing, and the switches' flicker reaches the output in proportion to the transconductor current over that swing. The LO-stopped .noise of the project's baseband bench holds the quad balanced, where only the switches' noise reaches the output (306 nV/rtHz), so it is no estimate for a switching mixer. Neither trial was kept.
 
 5. Ring divider, its balun and the bias DAC
-==========================================
+===========================================
 
 5.1 Frequency barely following itune
    With wide starving devices (8/0.5) the charge of their source nodes set the edges, so the frequency followed itune only as about I^0.25, with a fast low-swing mode at ff. The starving devices became 0.5/0.25 in the first cut, and their later growth for mismatch brought the same effect back (5.11).
@@ -260,6 +260,20 @@ Each failure met in design is kept here with its cause and its fix, by block.
 5.39 Lock range window missed with the raised LNA gain
    The LNA's raised gain brings 1.37 to 1.46 times the tone to rf, so C1 was cut from 10 x 10 to 5 x 5 um, which leaves 0.69 of the tone at rf on M15's gate (front_rf at -50 dBm, 9.1 to 10.6 mV at the locked corners). The swept -50 dBm ranges (make lock-edges, commit 6aa06c2) are 55.5 MHz at tt, 39.4 at ss_hot, 51.7 at ss_cold and 111.1 at ff_cold, and 60.0, 70.6, 44.8 and 53.4 MHz at ss_hot_high, ss_cold_high, ff_hot_low and ff_cold_low, so tt sits in its window but ss_hot is under 45 MHz with 19.5 MHz on its nearer side, ff_cold is over 80 MHz, and the ratio is 2.82 against 1.75. A larger C1 would lift ss_hot over the floor only with ff_cold near 130 MHz. The supply moves the range as much as the process does (53.4 MHz for ff at 1.62 V and -20 C), so a hold must also track the supply. This is open.
 
+5.40 Lock row missed at ss, 1.62 V, 70 C with low passives
+   At ss_hot_low_x (ss, 1.62 V, 70 C, resistors and capacitors at their low corner) the whole circuit with the extracted core lost lock at the code's centre -15 and +15 MHz at -50 dBm (0.491 and 0.467 cycles of drift against 0.05, code 79, row lock_range_low_x of signoff/crossing.toml), while the swept edges read -16.9 and +17.4 MHz (lock_edges, about 2 MHz late). The tone at M15's gate is 7.79 mV there against 9.10 mV at ss_hot (front_rf at -50 dBm, schematic front end), because the LNA's poly load is lower (11.6 against 12.4 mV at rf) and C1, a MIM, divides less against M15's gate (0.67 of rf against 0.73). The lock row and the lock-edge sweeps had run only at the locked corners and the crossings of supply and temperature. A divider that does not follow the MIM corner would raise ff_cold, whose passives are also low, by as much as ss_hot_low_x, and widen the spread between ss_hot and ff_cold by that factor, so it was not tried. Two widths of M4, stage 1's own starving device, were tried (lock at -15 and +15 MHz and lock_edges at ss_hot_low_x, ber at the locked corners, span on signoff/design.toml):
+
+   ===== ===================== ================ ===================== ====================== ====================
+   M4    Drift at -15 / +15    Edges            Range at tt (swept)   Front-end SNR, tt /    Code 127 at ss_cold
+         MHz (cycles)          (MHz)                                  ss_hot / ff_cold
+   ===== ===================== ================ ===================== ====================== ====================
+   1.5   0.491 / 0.467         -16.9 / +17.4    55.5 MHz              0.51 / 0.38 / 0.27     2.586 GHz
+   1.0   0.0006 / 0.0005       -18.6 / +19.1    62.2 MHz              0.44 / 0.34 / -        2.549 GHz
+   1.2   0.0014 / 0.0006       -17.9 / +18.4    59.4 MHz              0.46 / 0.35 / 0.25     2.564 GHz
+   ===== ===================== ================ ===================== ====================== ====================
+
+   At 1.0 um the range widened at tt and ss_hot by about a tenth and took the SNR there down by 14 and 12%, so it was not kept. M4 is 1.2 um: the lock holds at ss_hot_low_x, the SNR falls by 6 to 9% at the locked corners, the spread of the ranges narrows, code 127 stays above 2.54 GHz, and the ring's mismatch sigma (5.17%), step per code (8.91 MHz at most), current (206 uA) and n1's low level (0.311 V at ff_hot_high) move by 7% or less.
+
 6. Whole circuit
 ================
 
@@ -347,3 +361,6 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
 8.10 Model's GFSK output started from a modulated state
    The model's deviation cuts off the first bit's Gaussian pulse, so its first step already held about half the peak deviation, and the model's lags started settled there, while the transistors start from the unmodulated tone. The model's GFSK output now holds one step of zero deviation before the first bit. The deviation also lost its pattern's length for patterns shorter than the pulse (nine bits), which a full convolution and a centred slice now keep.
+
+8.11 Model ring run that re-locked too slowly
+   With M4 at 1.2 um the model's ring run stopped at ss_cold: the up sweep returns the tone to the centre at 600 ns, and the divider was still pulling back in, its phase moving 0.07 cycles in the 60 ns before the down sweep at 700 ns, against 0.05. The down sweep now starts at 750 ns.

@@ -34,6 +34,7 @@ set ygn   -5.2
 set yvdd  14.65
 set yvss  -9.6
 set track {n1 0.8 n2 0.0 ring -0.8}
+set wm4   1.2  ;# width of M4, stage 1's own starving device; its drain edge stays put
 
 # ----------------------------------------------------------------------------
 # Devices
@@ -51,7 +52,7 @@ foreach k {0 1 2} pst {M17 M18 M19} psw {M12 M13 M14} pc {M23 M24 M25} \
     place $nc  [expr {$x + 2.4}] $ynsw sky130_fd_pr__nfet_01v8 w 1 l 0.5 nf 1 topc 1 botc 0
     place $nsw $x $ynsw sky130_fd_pr__nfet_01v8 w 2 l 0.15 nf 1 topc 1 botc 0
 }
-place M4 0 [expr {$ygn - 0.87}] sky130_fd_pr__nfet_01v8 w 1.5 l 0.25 nf 1 topc 1 botc 0
+place M4 0 [expr {$ygn - 0.12 - $wm4 / 2}] sky130_fd_pr__nfet_01v8 w $wm4 l 0.25 nf 1 topc 1 botc 0
 foreach k {1 2} nst {M5 M6} wn {2.25 2.5} {
     place $nst [lindex $xs $k] [expr {$ygn - $wn / 2 - 0.275}] sky130_fd_pr__nfet_01v8 w $wn l 0.25 nf 4
 }
@@ -150,7 +151,7 @@ rect metal2 -0.41 -5.815 0.46 -5.555
 rect metal2 -0.41 -5.815 -0.03 -3.4
 via1 -0.22 -3.4
 rect locali -0.925 -5.78 -0.185 -5.58
-tie 0 -7.45 $yvss
+tie 0 [expr {-5.95 - $wm4}] $yvss
 
 foreach k {1 2} wn {2.25 2.5} {
     set x  [lindex $xs $k]

@@ -28,8 +28,9 @@ of the tone at inj and the raised LNA gain leaves the lock range} 1400 -50 0 0 0
 T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 1840 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 1840 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 1840 -60 0 0 0.2 0.2 {}
-T {W 1.5u L 0.25u: about 0.75 x itune beside the 2 x itune of M15.
-Keeps code 127 above 2.54 GHz at ss_cold with M15 at L 0.15} 1840 40 0 0 0.2 0.2 {}
+T {W 1.2u L 0.25u: about 0.6 x itune beside the 2 x itune of M15.
+Keeps code 127 above 2.54 GHz at ss_cold, and leaves M15 enough
+of stage 1's fall for 15 MHz a side at ss, 1.62 V, 70 C with low passives} 1840 40 0 0 0.2 0.2 {}
 T {W 16u L 0.25u nf 4: 4 x itune, shared drains keep ps small} 2480 -260 0 0 0.2 0.2 {}
 T {W 4u: gate load of the previous node} 2480 -160 0 0 0.2 0.2 {}
 T {W 2u: gate load of the previous node} 2480 -60 0 0 0.2 0.2 {}
@@ -77,7 +78,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1720 -50 0 0 {name=M9 W=2 L=0.15 nf=1 mult=1 mode
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8.sym} 1720 50 0 0 {name=M4 W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1720 50 0 0 {name=M4 W=1.2 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}

@@ -11,7 +11,7 @@ Model ring run: Adler phase of the divider at three offsets
 .param rate   = 200e12
 .param t_up   = 250n
 .param t_back = 600n
-.param t_down = 700n
+.param t_down = 750n
 .csparam amp  = {amp}
 
 * ----------------------------------------------------------------------------
@@ -62,7 +62,9 @@ xmix  ib_mix ib_mix 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=
 
 * Each tone segment settles for 60 ns, several times the tracking time constant
 * at the smallest lock range, and is read over the next 50 ns. The sweeps then
-* start from the centre after the ring has locked there from the supply ramp.
+* start from the centre after the ring has locked there from the supply ramp,
+* and the down sweep waits 150 ns at the centre after the up sweep, so the ring
+* has pulled back in by the 60 ns before it that must hold its phase.
 * The step is 8 ps, because halving it moves either range by under 0.3%.
 .control
 set wr_singlescale
@@ -113,12 +115,12 @@ alterparam fc = $&f_centre
 alterparam sweep = 1
 reset
 save v(ring)
-tran 1p 1050n 0 8p
+tran 1p 1100n 0 8p
 let ring = v(ring) - $half
 wrdata sweep.txt ring
 echo "rate_hz_per_s = 200e12" >> record.txt
 echo "up_start_s = 250e-9" >> record.txt
 echo "up_stop_s = 600e-9" >> record.txt
-echo "down_start_s = 700e-9" >> record.txt
+echo "down_start_s = 750e-9" >> record.txt
 .endc
 .end
