@@ -94,7 +94,7 @@ The front end is specified over the conditions in the following table.
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit 7e8d32e (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit 6aa06c2, whose circuits, benches and configurations are the same, gave the same figures. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit a3b413a (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------
@@ -174,37 +174,37 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
    * - Lock at the code's centre -15 / +15 MHz, -50 dBm, worst 200 ns drift
      -
      - 0.0003 / 0.0003
-     - 0.0006 / 0.0004
+     - 0.0005 / 0.0004
      - 0.0005 / 0.0005
      - 0.0001 / 0.0001
      - lock
    * - FM-to-AM gain after the filter, 1 MHz step at -55 dBm
      -
-     - 1.53
-     - 1.15
-     - 1.35
-     - 0.85
+     - 1.41
+     - 1.06
+     - 1.24
+     - 0.79
      - chain
    * - Whole-circuit lock at -55 dBm, worst 200 ns drift
      -
-     - 0.0058
-     - 0.0083
-     - 0.0061
-     - 0.0029
+     - 0.0053
+     - 0.0078
+     - 0.0057
+     - 0.0028
      - chain
    * - Baseband step for +1 MHz, right sign (tt only)
      -
-     - 1.53 mV
+     - 1.41 mV
      -
      -
      -
      - chain
    * - LO leakage at twice the LO into 50 ohm, no input
      -
-     - -89.7 dBm
-     - -96.3 dBm
-     - -96.6 dBm
-     - -88.9 dBm
+     - -89.9 dBm
+     - -96.1 dBm
+     - -96.4 dBm
+     - -89.1 dBm
      - leak
    * - Supply power at 1.8 V and 27 C, -55 dBm tone
      -
@@ -215,41 +215,43 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
      - power
    * - Free-running drift at code 64, -20 to 70 C (stretch)
      -
-     - 0.96%
-     - 1.92%
-     - 1.92%
-     - 2.04%
+     - 1.19%
+     - 2.23%
+     - 2.23%
+     - 2.22%
      - drift
    * - Chosen code and centring error
      -
-     - 42, 0.67 MHz
-     - 80, -2.33 MHz
-     - 91, -0.86 MHz
-     - 26, 0.17 MHz
+     - 43, -3.36 MHz
+     - 83, -1.01 MHz
+     - 96, 0.57 MHz
+     - 27, 3.64 MHz
      - chain
    * - Twice the free-running frequency at code 0 (project)
      -
-     - 2.049
-     - 1.878
-     - 1.886
-     - 2.206
+     - 2.041
+     - 1.867
+     - 1.868
+     - 2.202
      - design span
    * - Twice the free-running frequency at code 127 (project)
      -
-     - 3.063
-     - 2.652
-     - 2.586
-     - 3.236
+     - 3.044
+     - 2.637
+     - 2.564
+     - 3.225
      - design span
    * - Step per code near 2.44 GHz (project)
      -
-     - 8.18
-     - 5.73
-     - 5.05
-     - 8.69
+     - 8.07
+     - 5.68
+     - 4.98
+     - 8.62
      - design span
 
 The drift row runs the ring, its balun and the DAC at a fixed code, so the DAC's own temperature slope is in it. The ring speeds up with temperature by 3.2 to 6.5% at a fixed current, so a share of the tuning current, drawn by a low-threshold copy of the DAC's feed diode, falls by about 35% from -20 to 70 C, and it is cut off at the fast corner with a high supply, where the ring drifts least (Lirlock design failures, sections 5.25 to 5.28). The LO leakage was also run on ten fixed-seed mismatch samples at tt (section 9).
+
+The crossing configuration (signoff/crossing.toml) of the same run holds the lock row at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner (ss_hot_low_x), where the tone at M15's gate is least among the slow crossings: 0.0014 / 0.0006 cycles of drift at the code's centre -15 / +15 MHz (limit 0.05), code 82, centring error -0.01 MHz, extracted core.
 
 4.3 Model
 ---------
@@ -269,14 +271,14 @@ The model's figures come from the command benches model and ber of the same run,
      - Run
    * - Model step against the transistors, 1 MHz at -55 dBm (tt only)
      -
-     - 0.21 dB
+     - 0.14 dB
      -
      -
      -
      - model
    * - Model step and transistor step at tt
      -
-     - 1.560 / 1.523 mV
+     - 1.424 / 1.402 mV
      -
      -
      -
@@ -290,55 +292,55 @@ The model's figures come from the command benches model and ber of the same run,
      - ber
    * - BER at -60 / -40 dBm, front end alone
      -
-     - 0.24 / 0.24
-     - 0.29 / 0.29
-     - 0.27 / 0.27
-     - 0.36 / 0.36
+     - 0.24 / 0.26
+     - 0.31 / 0.31
+     - 0.29 / 0.28
+     - 0.39 / 0.37
      - ber
    * - BER at -60 / -40 dBm behind the slicer's planned 0.7 MHz pole (planned block)
      -
-     - 0.12 / 0.12
-     - 0.18 / 0.18
-     - 0.15 / 0.15
-     - 0.27 / 0.27
+     - 0.12 / 0.14
+     - 0.20 / 0.20
+     - 0.17 / 0.17
+     - 0.32 / 0.29
      - ber
    * - Front-end SNR, 0.101 G / e_n (project)
      -
-     - **0.51**
-     - **0.38**
-     - **0.43**
-     - **0.27**
+     - **0.46**
+     - **0.35**
+     - **0.40**
+     - **0.25**
      - ber
    * - Model step at the chain's conditions against the chain's step (project)
      -
-     - 0.17 dB
-     - 0.28 dB
-     - 0.44 dB
-     - -0.64 dB
+     - 0.10 dB
+     - 0.23 dB
+     - 0.57 dB
+     - -0.65 dB
      - ber, chain
    * - GFSK eye at -55 dBm, model / transistors (tt only, project)
      -
-     - 0.655 / 0.647 mV (0.10 dB)
+     - 0.598 / 0.596 mV (0.02 dB)
      -
      -
      -
      - gfsk configuration
    * - Lock range at -50 dBm
      -
-     - 51.9 MHz
-     - 35.3 MHz
-     - 48.3 MHz
-     - 107.8 MHz
+     - 56.1 MHz
+     - 38.1 MHz
+     - 51.7 MHz
+     - 110.6 MHz
      - ber
    * - FM-to-AM gain at -55 dBm, at the corner's centring error
      -
-     - 1.54
-     - 1.20
-     - 1.44
-     - 0.78
+     - 1.50
+     - 1.10
+     - 1.32
+     - 0.66
      - ber
 
-No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, with or without the slicer's planned pole, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets, so the front-end SNR is 0.27 to 0.51 against 2 and stands open. The model's FM-to-AM gain is the slope at the carrier's own offset, and it lies within 0.7 dB of the chain's figure in section 4.2 at every corner (start-up tail before the chain's step 0.11% of the step or less, row chain_settling). The step error rows compare the model's step at the chain's own conditions with the chain's. The GFSK eye comes from the configuration signoff/gfsk.toml of the same run, whose whole-circuit run at tt takes a fixed 1 Mb/s pattern (bits 10101110001010, the middle twelve judged) at -55 dBm, with each sample a mean over 16 LO periods.
+No input level from -80 to -40 dBm reaches a BER of 1e-3 at any corner, with or without the slicer's planned pole, so the bench prints the sensitivity as infinite and sign-off reports the stretch row as having no finite figure. The floor is set by the mixer's baseband noise, which section 5.1 budgets, so the front-end SNR is 0.25 to 0.46 against 2 and stands open. The model's FM-to-AM gain is the slope at the carrier's own offset, and it lies within 0.6 dB of the chain's figure in section 4.2 at tt and the slow corners and 1.6 dB under it at ff_cold, where the code's centring error is 3.64 MHz (start-up tail before the chain's step 0.35% of the step or less, row chain_settling). The step error rows compare the model's step at the chain's own conditions with the chain's. The GFSK eye comes from the configuration signoff/gfsk.toml of the same run, whose whole-circuit run at tt takes a fixed 1 Mb/s pattern (bits 10101110001010, the middle twelve judged) at -55 dBm, with each sample a mean over 16 LO periods.
 
 5. Budgets
 ==========
@@ -472,65 +474,65 @@ The lock range and the FM-to-AM gain are built up block by block in the followin
      - ss_cold
      - ff_cold
    * - LNA and coil gain, source EMF to rf (AC)
-     - 7.07 (17.0 dB)
+     - 7.06 (17.0 dB)
      - 6.11 (15.7 dB)
      - 6.51 (16.3 dB)
-     - 8.22 (18.3 dB)
+     - 8.21 (18.3 dB)
    * - Tone at rf at -55 dBm, AC / from the chain's step
      - 7.95 / 10.3 mV
-     - 6.88 / 8.08 mV
-     - 7.32 / 8.49 mV
-     - 9.25 / 11.0 mV
+     - 6.88 / 8.09 mV
+     - 7.32 / 8.48 mV
+     - 9.25 / 10.8 mV
    * - Chosen code, twice the ring's free-running frequency in the ring run
-     - 42, 2432 MHz
-     - 80, 2432 MHz
-     - 91, 2432 MHz
-     - 26, 2422 MHz
+     - 43, 2427 MHz
+     - 83, 2433 MHz
+     - 96, 2432 MHz
+     - 27, 2425 MHz
    * - Ring lock range at the -55 dBm tone, from the edges
-     - 29.1 MHz
-     - 19.8 MHz
-     - 27.1 MHz
-     - 60.2 MHz
+     - 31.4 MHz
+     - 21.4 MHz
+     - 29.0 MHz
+     - 61.8 MHz
    * - Adler range that the centre's phase slope gives
+     - 61.1 MHz
+     - 41.9 MHz
      - 56.7 MHz
-     - 38.8 MHz
-     - 53.2 MHz
-     - 117.2 MHz
+     - 120.4 MHz
    * - Phase division of the locked phase (2 for an ideal divide-by-two ring)
-     - 1.951
+     - 1.945
+     - 1.957
      - 1.958
-     - 1.964
-     - 1.947
+     - 1.949
    * - Lock range at -50 dBm, model / transistors swept
-     - 51.9 / 55.5 MHz
-     - **35.3 / 39.4 MHz**
-     - 48.3 / 51.7 MHz
-     - **107.8 / 111.1 MHz**
+     - 56.1 / 59.4 MHz
+     - **38.1 / 41.8 MHz**
+     - 51.7 / 55.0 MHz
+     - **110.6 / 113.9 MHz**
    * - Mixer amplitude A per volt of tone at rf
-     - 2.85
-     - 1.67
+     - 2.82
+     - 1.66
      - 2.62
-     - 3.17
+     - 3.10
    * - Kickback of the balun and mixer onto rf at twice the LO (mixer run)
-     - 1.76 mV
-     - 1.21 mV
-     - 1.46 mV
-     - 1.79 mV
+     - 1.74 mV
+     - 1.20 mV
+     - 1.45 mV
+     - 1.75 mV
    * - theta at the lock centre
-     - 256 deg
-     - 267 deg
-     - 260 deg
-     - 232 deg
+     - 255 deg
+     - 266 deg
+     - 259 deg
+     - 230 deg
    * - FM-to-AM gain at -55 dBm, 3.56 A sin(theta) / L
-     - 1.509
-     - 1.156
-     - 1.391
-     - 0.757
+     - 1.373
+     - 1.064
+     - 1.292
+     - 0.701
    * - FM-to-AM gain at -55 dBm, model / transistors
-     - 1.54 / 1.53
-     - 1.20 / 1.15
-     - 1.44 / 1.35
-     - 0.78 / 0.85
+     - 1.50 / 1.41
+     - 1.10 / 1.06
+     - 1.32 / 1.24
+     - 0.66 / 0.79
    * - Mixer noise density at OUTP - OUTN, 100 kHz to 1 MHz (estimate, extracted mixer)
      - 310 nV/rtHz
      - 311 nV/rtHz
@@ -542,9 +544,9 @@ The lock range and the FM-to-AM gain are built up block by block in the followin
      - 529 uV, 1.55 MHz
      - 484 uV, 1.87 MHz
 
-The model's lock ranges lie about 4 MHz under the swept ones, which read each edge about 2 MHz late. The chain reads the tone at rf in lock, where the core's LO-locked kickback at the same frequency adds to it, so its figure is 1.16 to 1.30 times the AC one. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the phase division set the FM-to-AM gain together with A and theta.
+The model's lock ranges lie 3.3 to 3.7 MHz under the swept ones, which read each edge about 2 MHz late. The chain reads the tone at rf in lock, where the core's LO-locked kickback at the same frequency adds to it, so its figure is 1.16 to 1.29 times the AC one. The gain cancels from the LNA to the ring, because the injection is taken from rf, so the lock range per mV at rf and the phase division set the FM-to-AM gain together with A and theta.
 
-The injection device M15 carries most of stage 1's fall current, and its gate takes the tone at rf through C1. The range per mV at M15's gate follows gm15 / I15 and, more strongly, the share of the period in which M15 conducts, which is 0.66 at ff_cold and 0.36 at ss_cold (Lirlock design failures, section 5.29). M15 and its diode M16 are 0.15 um long, which lowers M15's overdrive at the slow corners and narrows the spread between the corners, and stage 1's own starving device M4 carries 0.75 of itune, which keeps code 127 above 2.54 GHz at ss_cold. C1 at 5 x 5 um forms a divider with M15's gate, so the gate sees about 0.69 of the tone at rf, and the LNA's raised gain reaches the mixer's pair without widening the lock range. The range still spans more than the budget's 1.75 between ss_hot and ff_cold (section 8).
+The injection device M15 carries most of stage 1's fall current, and its gate takes the tone at rf through C1. The range per mV at M15's gate follows gm15 / I15 and, more strongly, the share of the period in which M15 conducts, which is 0.66 at ff_cold and 0.36 at ss_cold (Lirlock design failures, section 5.29). M15 and its diode M16 are 0.15 um long, which lowers M15's overdrive at the slow corners and narrows the spread between the corners, and stage 1's own starving device M4 (1.2 um) carries 0.6 of itune, which keeps code 127 above 2.54 GHz at ss_cold and leaves M15 enough of stage 1's fall to hold lock 15 MHz to either side at ss, 1.62 V, 70 C with the passives at their low corner, where the gate sees 14% less tone than at ss_hot. C1 at 5 x 5 um forms a divider with M15's gate, so the gate sees 0.63 (ff_cold) to 0.73 (ss_hot) of the tone at rf, and the LNA's raised gain reaches the mixer's pair without widening the lock range. The range still spans more than the budget's 1.75 between ss_hot and ff_cold (2.72, section 8).
 
 5.3 Power
 ---------
@@ -571,7 +573,7 @@ The supply power of each block at 1.8 V and 27 C with a -55 dBm tone at code 64 
      - 1.1 mW
      - 1.04 mW
      - 1.01 mW
-     - 1.07 mW
+     - 1.06 mW
      - schematic
    * - shm
      - 1.1 mW
@@ -589,7 +591,7 @@ The supply power of each block at 1.8 V and 27 C with a -55 dBm tone at code 64 
      - 0.9 mW
      - 0.38 mW
      - 0.34 mW
-     - 0.42 mW
+     - 0.41 mW
      - extracted
    * - bias_dac
      - 0.3 mW
@@ -621,8 +623,8 @@ The drawn cells and their own rows, each with zero DRC errors and an LVS match i
      - Own row on the extraction, worst corner
    * - ring_div
      - 927 um2
-     - 97 fF
-     - Twice the free-running frequency at fixed currents, 1963 MHz at ss_hot (1750 to 3100 MHz)
+     - 96 fF
+     - Twice the free-running frequency at fixed currents, 1951 MHz at ss_hot (1750 to 3100 MHz)
    * - shm
      - 10,886 um2
      - 690 fF
@@ -664,14 +666,14 @@ The chain model (lirlock/model.py) predicts the lock range, the baseband step an
      - Whole circuit with the code search, then a -55 dBm tone at the code's centre
      - Code, centring error, phase of the tone at the LO's edges (theta)
 
-The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi. The model divides Adler's phase asin(2 offset / range) by the ring's phase division, the ratio of the range that the locked phase's slope at the centre gives to the range between the edges. The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring reads exactly 2, and the FM-to-AM gain is then 3.56 A sin(theta) / L at -55 dBm with L the -50 dBm range. The drawn ring reads 1.95 to 1.96, slightly steeper than the ideal ring, because the tail injection acts only near the first stage's falling edge.
+The lock range at the input follows Adler's relation, twice the ring's two sides of f0 i_inj / (n sin(2 pi / n) I_bias) with n = 3, where the effective i_inj / I_bias comes from the ring run's edges and scales with the tone at rf. The mixer output is A cos(theta + 2 phi), where phi is the ring's locked phase, so a frequency step gives a step of -A sin(theta) times the change of 2 phi. The model divides Adler's phase asin(2 offset / range) by the ring's phase division, the ratio of the range that the locked phase's slope at the centre gives to the range between the edges. The mixer sees twice the divider's phase, so an ideal divide-by-two Adler ring reads exactly 2, and the FM-to-AM gain is then 3.56 A sin(theta) / L at -55 dBm with L the -50 dBm range. The drawn ring reads 1.94 to 1.96, slightly steeper than the ideal ring, because the tail injection acts only near the first stage's falling edge.
 
 The front-end SNR is 0.8 G x 0.25 MHz (the deviation of h 0.5 at 1 Mb/s, with 0.8 for the Gaussian filter's intersymbol loss) over the rms noise at OUTP - OUTN through a 2.5 MHz pole, whose noise bandwidth is 3.93 MHz, which gives 0.101 G / e_n with G in mV/MHz and e_n in uV/rtHz. The BER is computed for 1 Mb/s GFSK with BT 0.5 and h 0.5 over PRBS7 data. The ring's phase follows its locked phase through a first-order lag at its tracking corner, the output passes the measured pole, and each bit is sampled at its centre, delayed by both lags, against the mean of the samples. The noise at the sampler is the mixer's baseband noise (an estimate) plus the input noise carried through the lock, whose phase part is high-passed at the tracking corner. The carrier sits at 2.44 GHz, so it lies off the lock centre by the centring error that the corner's own code search leaves, and a deviation that leaves the lock range counts as a BER of 0.5. A second detector adds the data slicer's planned post-detection pole at 0.7 MHz before the same sampler, with the mixer's noise density taken over both poles' noise bandwidth. It is labelled planned, because the slicer is not built, and the stretch row sensitivity takes the front end's own figure. The model also gives the noiseless output for the gfsk bench's bit pattern, read by the same eye extractor as the transistors' (section 4.3).
 
 8. Crossings and lock edges
 ===========================
 
-Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI, commit 6aa06c2, whose circuits are those of the sign-off run). The results are given in the following table, failures included.
+Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). The LNA, balun and mixer rows come from commit 6aa06c2, whose LNA, balun and mixer are those of the sign-off run, and the ring's row from the circuits of commit a3b413a. The results are given in the following table, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -687,10 +689,10 @@ Each block's shortest bench was run at the sixteen crossings of process, supply,
      - 1.53 to 2.45 MHz
      - None
    * - Ring, DAC and LO balun, span (extracted)
-     - Code 0 at 1.88 to 2.26 GHz, code 127 at 2.59 to 3.31 GHz, LSB 9.0 MHz or less
-     - **LSB over the 8.5 MHz budget at the fast corners** (8.69 MHz at ff_cold, 9.0 MHz at ff_hot_high)
+     - Code 0 at 1.87 to 2.27 GHz, code 127 at 2.56 to 3.30 GHz, LSB 8.91 MHz or less
+     - **LSB over the 8.5 MHz budget at the fast corners** (8.62 MHz at ff_cold, 8.91 MHz at ff_hot_high)
 
-The -50 dBm lock range of the whole circuit was swept about each corner's code at the locked corners and at the ss and ff crossings of both temperatures (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late, commit 6aa06c2, extracted core). The tone at M15's gate is the small-signal figure of the front_rf deck at -50 dBm (schematic). The edges are given in the following table beside the model's range at -50 dBm, against a budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
+The -50 dBm lock range of the whole circuit was swept about each corner's code at the locked corners, at the ss and ff crossings of both temperatures and at ss_hot_low_x (the runs of `make lock-edges`, made in pieces, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late, circuits of commit a3b413a, extracted core). The tone at M15's gate is the small-signal figure of the front_rf deck at -50 dBm (schematic front end, the same circuits). The edges are given in the following table beside the model's range at -50 dBm, against a budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
 
 .. list-table::
    :header-rows: 1
@@ -704,63 +706,70 @@ The -50 dBm lock range of the whole circuit was swept about each corner's code a
      - Gate tone
      - Range per gate mV
    * - tt
-     - -27.2 MHz
-     - +28.4 MHz
-     - 55.5 MHz
-     - 51.9 MHz
-     - 9.81 mV
-     - 5.66 MHz
+     - -29.2 MHz
+     - +30.3 MHz
+     - 59.4 MHz
+     - 56.1 MHz
+     - 9.77 mV
+     - 6.08 MHz
    * - ss_hot
-     - **-19.5 MHz**
-     - **+19.9 MHz**
-     - **39.4 MHz**
-     - 35.3 MHz
+     - **-20.7 MHz**
+     - **+21.1 MHz**
+     - **41.8 MHz**
+     - 38.1 MHz
      - 9.10 mV
-     - 4.33 MHz
+     - 4.59 MHz
    * - ss_cold
-     - -25.7 MHz
-     - +25.9 MHz
+     - -27.4 MHz
+     - +27.6 MHz
+     - 55.0 MHz
      - 51.7 MHz
-     - 48.3 MHz
      - 9.70 mV
-     - 5.33 MHz
+     - 5.67 MHz
    * - ff_cold
-     - -55.9 MHz
-     - +55.2 MHz
-     - **111.1 MHz**
-     - 107.8 MHz
-     - 10.58 mV
-     - 10.51 MHz
+     - -57.4 MHz
+     - +56.5 MHz
+     - **113.9 MHz**
+     - 110.6 MHz
+     - 10.47 mV
+     - 10.88 MHz
    * - ss_hot_high
-     - -29.4 MHz
-     - +30.6 MHz
-     - 60.0 MHz
-     -
-     - 10.07 mV
-     - 5.96 MHz
+     - -31.3 MHz
+     - +32.6 MHz
+     - 63.9 MHz
+     - 
+     - 10.01 mV
+     - 6.38 MHz
    * - ss_cold_high
-     - -34.7 MHz
-     - +35.9 MHz
-     - 70.6 MHz
-     -
-     - 11.40 mV
-     - 6.19 MHz
+     - -37.4 MHz
+     - +38.4 MHz
+     - 75.8 MHz
+     - 
+     - 11.35 mV
+     - 6.68 MHz
    * - ff_hot_low
-     - **-21.9 MHz**
-     - +23.0 MHz
-     - **44.8 MHz**
-     -
-     - 8.12 mV
-     - 5.52 MHz
+     - -23.3 MHz
+     - +24.2 MHz
+     - 47.5 MHz
+     - 
+     - 8.07 mV
+     - 5.88 MHz
    * - ff_cold_low
-     - -26.2 MHz
-     - +27.3 MHz
-     - 53.4 MHz
-     -
-     - 8.94 mV
-     - 5.98 MHz
+     - -28.1 MHz
+     - +29.1 MHz
+     - 57.1 MHz
+     - 
+     - 8.90 mV
+     - 6.41 MHz
+   * - ss_hot_low_x
+     - **-17.9 MHz**
+     - **+18.4 MHz**
+     - **36.3 MHz**
+     - 
+     - 7.79 mV
+     - 4.65 MHz
 
-The largest range over the smallest is 2.82 at the locked corners against 1.75, and ff_hot_low (swept from 10 MHz out on its lower side) is just under the floor with 21.9 MHz on its nearer side. The supply moves the range as much as the process does: ff at 1.62 V and -20 C holds 53.4 MHz against 111.1 MHz at 1.98 V. Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot holds under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
+The largest range over the smallest is 2.72 at the locked corners against 1.75, and 3.14 with ss_hot_low_x. The supply moves the range as much as the process does: ff at 1.62 V and -20 C holds 57.1 MHz against 113.9 MHz at 1.98 V. At ss_hot_low_x, with the LNA's poly load and C1 at their low corner, the tone at M15's gate is 14% less than at ss_hot. M4 at 1.2 um leaves M15 enough of stage 1's fall to hold lock at the code's centre -15 and +15 MHz there (row lock_range_low_x of the crossing configuration, section 4.2). Rows lock_range and fm_gain are met at every locked corner, because the lock row needs 15 MHz a side beyond the centring error, but ss_hot and ss_hot_low_x hold under the 22.5 MHz a side that the stretch row's -60 dBm lock asks for, and the FM-to-AM gain at ff_cold is the lowest of the four because its range is the widest.
 
 9. Mismatch
 ===========
@@ -775,22 +784,22 @@ The LO leakage row was run on ten fixed-seed mismatch samples at tt with the ext
      - Result
      - Limit
    * - LO leakage into 50 ohm
-     - -89.35 to -90.36 dBm
+     - -89.37 to -90.24 dBm
      - -55 dBm max
    * - Centring error
-     - -4.37 to 3.96 MHz
+     - -2.98 to 1.98 MHz
      - 5 MHz (budget)
    * - Chosen code
-     - 27 to 66
+     - 29 to 61
      - 1 to 126
    * - Twice the free-running frequency at code 64, sigma of 10 samples (ring_mismatch block run of bench/block/ring.toml, outside CI, extracted ring, the circuits of the sign-off run)
-     - **5.1%**
+     - **5.2%**
      - 1.3% (budget)
 
 10. Curves
 ==========
 
-The curves are made by doc/plots/plots.py (`make plots`). The BER, step, GFSK and lock-range curves come from the sign-off run of commit 7e8d32e (its whole-circuit and GFSK configurations), the lock range's transistor points from the lock-edge sweeps of section 8, and S11 and noise figure from a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners on the same circuits. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
+The curves are made by doc/plots/plots.py (`make plots`). The BER, step, GFSK and lock-range curves come from the sign-off run of commit a3b413a (its whole-circuit and GFSK configurations), the lock range's transistor points from the lock-edge sweeps of section 8, and S11 and noise figure from a sweep of the front end (bench/block/front_sweep.spice, schematic LNA and balun) at the four corners on the same circuits. The layout views are made by doc/plots/layout_png.py from the GDS that `make layout` writes.
 
 .. figure:: plots/s11_nf.png
 
@@ -829,12 +838,11 @@ The curves are made by doc/plots/plots.py (`make plots`). The BER, step, GFSK an
 
 The following items are not met. All but the last stand in signoff/pending, which CI prints, with their best figures. The stretch row of the last item gates nothing, and sign-off prints it at every run.
 
-- The front-end SNR is 0.27 (ff_cold) to 0.51 (tt) against 2, so the model's BER has a floor of 0.24 to 0.36 for the front end alone and 0.12 to 0.27 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built. The raised RF drive and the narrower lock range took the SNR from 0.16 to 0.30.
-- The -50 dBm lock range misses its budget of 45 to 80 MHz at every corner with a ratio of 1.75 or less (section 8), after eight recorded attempts on the injection path (design failures, sections 5.29 to 5.36).
-- The step between neighbouring codes is 8.69 MHz at ff_cold and 9.0 MHz at ff_hot_high against the 8.5 MHz budget.
-- The sigma of the ring frequency at code 64 under mismatch is 5.1% against a budget of 1.3%, although every sample finds a centring code (design failures, section 5.37).
+- The front-end SNR is 0.25 (ff_cold) to 0.46 (tt) against 2, so the model's BER has a floor of 0.24 to 0.39 for the front end alone and 0.12 to 0.32 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built. The raised RF drive and the narrower lock range took the SNR from 0.16 to 0.30 to 0.27 to 0.51, and M4 at 1.2 um, which holds lock at ss, 1.62 V, 70 C with low passives, widens the range and lowers it by 6 to 9% (design failures, section 5.40).
+- The -50 dBm lock range misses its budget of 45 to 80 MHz at every corner with a ratio of 1.75 or less (41.8 MHz at ss_hot, 113.9 MHz at ff_cold, ratio 2.72, section 8), after the recorded attempts on the injection path (design failures, sections 5.29 to 5.36, 5.39 and 5.40).
+- The step between neighbouring codes is 8.62 MHz at ff_cold and 8.91 MHz at ff_hot_high against the 8.5 MHz budget.
+- The sigma of the ring frequency at code 64 under mismatch is 5.2% against a budget of 1.3%, although every sample of the leakage row finds a centring code (design failures, section 5.37).
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
-- The ring draws 207 uA at code 64 at tt against its 0.2 mA budget.
-- n1's low level at code 0 is 0.298 V at ff_hot_high against 0.2 V (design failures, section 5.38).
-- CI takes longer than its 45-minute aim.
+- The ring draws 206 uA at code 64 at tt against its 0.2 mA budget.
+- n1's low level at code 0 is 0.311 V at ff_hot_high against 0.2 V (design failures, sections 5.38 and 5.40).
 - Stretch row: no input level reaches a BER of 1e-3.

@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R12
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
-     - The poly tracking was replaced by MOS supply shares, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every locked corner, and code 127 at the slowest crossing (ss_cold_low_x) reaches 2.558 GHz. At ff and 70 C code 0 is still above 2.35 GHz (2.461 GHz at 1.62 V, 2.385 GHz at 1.98 V with passives against), because the ring is not starved below about 24 uA at ff and 1.98 V. Open at those crossings.
+     - The poly tracking was replaced by MOS supply shares, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing: code 0 at 2.27 GHz or lower, code 127 at 2.564 GHz or higher (ss_cold).
      - The span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration, with code 0 held at ff_hot_low and ff_hot_high_x and code 127 at ss_cold_low_x and ss_hot_low_x. The code search in every whole-circuit bench.
 
 2. Findings on the first cut
@@ -104,12 +104,12 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R15
      - high
      - The tuning span moved with the corner by more than its width, and the DAC's supply tracking through a poly resistor overcorrected at 1.62 V.
-     - The poly tracking is replaced by MOS supply shares, the DAC's headroom at 1.62 V is restored, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz with an LSB of 8.6 MHz or less at every locked corner, and the LSB is 9.0 MHz or less at every crossing. Code 0 misses at ff_hot_low (2.461 GHz) and ff_hot_high_x (2.385 GHz). Open there.
+     - The poly tracking is replaced by MOS supply shares, the DAC's headroom at 1.62 V is restored, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing, with an LSB of 8.62 MHz or less at every locked corner and 8.91 MHz or less at every crossing, against the 8.5 MHz budget (open item code_step).
      - Span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration. The code search in every whole-circuit bench.
    * - R16
      - medium
      - The lock range spread to about 154 MHz at ff_cold, so the FM-to-AM gain there fell to a third of its typical value.
-     - The injection current is a fixed share of itune (half), and stage 1 falls on M15, at twice itune, and on M4, at 0.75 of itune. The whole circuit holds lock at -15 and +15 MHz at every locked corner with the extracted core. The swept edges give 55.5 MHz at tt, 39.4 at ss_hot, 51.7 at ss_cold and 111.1 MHz at ff_cold, so the 80 MHz ceiling is missed there (R26). Open.
+     - The injection current is a fixed share of itune (half), and stage 1 falls on M15, at twice itune, and on M4, at 0.6 of itune. The whole circuit holds lock at -15 and +15 MHz at every locked corner and at ss_hot_low_x with the extracted core. The swept edges give 59.4 MHz at tt, 41.8 at ss_hot, 55.0 at ss_cold and 113.9 MHz at ff_cold, so the 80 MHz ceiling is missed there (R26). Open.
      - Row lock_range, the lock-edge sweep (make lock-edges) and row fm_gain.
    * - R17
      - medium
@@ -189,7 +189,7 @@ The signed-off design meets every row of the specification but cannot demodulate
    * - R26
      - high
      - A lock-range window of 42 to 75 MHz cannot hold, because ff_cold and ss_cold differ by 2.14 in range per volt at M15's gate and a share of iinj cannot move gm15 / I15 in weak inversion.
-     - The injection device M15 and its diode are 0.15 um long, stage 1's own starving device carries 0.75 of itune, and C1 at 5 x 5 um divides the tone at M15's gate, so the raised LNA gain does not widen the range. The spread fell from 3.11 to 2.38 at block level, but the window of 45 to 80 MHz with a ratio of 1.75 is not held, because the share of the period in which M15 conducts moves more than gm15 / I15 (design failures, sections 5.29 to 5.36).
+     - The injection device M15 and its diode are 0.15 um long, stage 1's own starving device carries 0.6 of itune, and C1 at 5 x 5 um divides the tone at M15's gate, so the raised LNA gain does not widen the range. The spread fell from 3.11 to 2.38 at block level and is 2.72 in the whole circuit's swept ranges, but the window of 45 to 80 MHz with a ratio of 1.75 is not held, because the share of the period in which M15 conducts moves more than gm15 / I15 (design failures, sections 5.29 to 5.36).
      - Partly. `make lock-edges` sweeps the locked corners and the ss and ff crossings at both temperatures, takes the tone at M15's gate from front_rf and prints the range per mV there and each budget line that is missed (lirlock/edges.py, with its tests). The window is not met (open item lock_range_budget).
    * - R27
      - high
@@ -205,7 +205,7 @@ The signed-off design meets every row of the specification but cannot demodulate
      - medium
      - The 4.5 MHz centring budget was not met by the search as written at ff_cold, where the step near 2.44 GHz is 8.6 MHz.
      - Longer final windows for 0.25 MHz resolution, and the step between neighbouring codes held to 8.5 MHz or less.
-     - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The step is 8.69 MHz at ff_cold and 9.0 MHz at ff_hot_high against 8.5 (open item code_step). The logic bench over all 40 channels comes with the calibration search.
+     - Partly. The bench search's centring error is printed by every whole-circuit bench, and the design configuration holds the step per code at 10 MHz or less. The step is 8.62 MHz at ff_cold and 8.91 MHz at ff_hot_high against 8.5 (open item code_step). The logic bench over all 40 channels comes with the calibration search.
    * - R30
      - medium
      - Lock at -15 and +15 MHz lost at ss, 1.62 V, 70 C with low passives: 14% less tone at M15's gate.
