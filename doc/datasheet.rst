@@ -251,7 +251,7 @@ The ring divider, its balun and the mixer are simulated as their capacitance-onl
 
 The drift row runs the ring, its balun and the DAC at a fixed code, so the DAC's own temperature slope is in it. The ring speeds up with temperature by 3.2 to 6.5% at a fixed current, so a share of the tuning current, drawn by a low-threshold copy of the DAC's feed diode, falls by about 35% from -20 to 70 C, and it is cut off at the fast corner with a high supply, where the ring drifts least (Lirlock design failures, sections 5.25 to 5.28). The LO leakage was also run on ten fixed-seed mismatch samples at tt (section 9).
 
-The crossing configuration (signoff/crossing.toml) of the same run holds the lock row at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner (ss_hot_low_x), where the tone at M15's gate is least among the slow crossings: 0.0014 / 0.0006 cycles of drift at the code's centre -15 / +15 MHz (limit 0.05), code 82, centring error -0.01 MHz, extracted core.
+The crossing configuration (signoff/crossing.toml) of the same run holds the lock row at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner (ss_hot_low_x), where the tone at M15's gate is 14% less than at ss_hot: 0.0014 / 0.0006 cycles of drift at the code's centre -15 / +15 MHz (limit 0.05), code 82, centring error -0.01 MHz, extracted core.
 
 4.3 Model
 ---------

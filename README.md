@@ -112,7 +112,7 @@ Each block's shortest bench was run at the sixteen crossings of process, supply,
 | Mixer, filter pole at 0 and 2 pF (schematic) | 1.53 to 2.45 MHz | none |
 | Ring, DAC and LO balun, span (extracted ring and LO balun) | code 0 at 1.87 to 2.27 GHz, code 127 at 2.56 to 3.30 GHz, LSB 8.91 MHz or less | the LSB is over the 8.5 MHz budget at the fast corners (8.62 MHz at ff_cold, 8.91 MHz at ff_hot_high) |
 
-A swept-tone run of the whole circuit (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late) gives both edges of the -50 dBm lock range about the code's centre, on the extracted core, and the front_rf deck gives the small-signal tone at M15's gate at -50 dBm for the range per mV there. The sweeps (the runs of `make lock-edges`, made in pieces) ran on the circuits of commit a3b413a at the four locked corners and at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner (ss_hot_low_x), where the tone at M15's gate is least; the results are given in the following table against the budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
+A swept-tone run of the whole circuit (`make lock-edges`, bench/lock_edges.spice at 20 MHz/us, which reads each edge about 2 MHz late) gives both edges of the -50 dBm lock range about the code's centre, on the extracted core, and the front_rf deck gives the small-signal tone at M15's gate at -50 dBm for the range per mV there. The sweeps (the runs of `make lock-edges`, made in pieces) ran on the circuits of commit a3b413a at the four locked corners and at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner (ss_hot_low_x), where the tone at M15's gate is 14% less than at ss_hot; the results are given in the following table against the budget of 45 to 80 MHz (52 to 62 MHz at tt), each side 22.5 MHz or more, and a largest-over-smallest ratio of 1.75.
 
 | Corner | Lower edge | Upper edge | Range | Tone at M15's gate (AC, schematic) | Range per mV at the gate |
 | --- | --- | --- | --- | --- | --- |
