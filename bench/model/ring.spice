@@ -13,6 +13,10 @@ Model ring run: Adler phase of the divider at three offsets
 .param t_back = 600n
 .param t_down = 750n
 .csparam amp  = {amp}
+.csparam t_up   = {t_up}
+.csparam t_back = {t_back}
+.csparam t_down = {t_down}
+.csparam rate   = {rate}
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and code pins
@@ -71,6 +75,14 @@ set wr_singlescale
 set wr_vecnames
 
 let offset = 8e6
+* The sweep's times go to the record as the source's own parameters, and the
+* down sweep runs 350 ns like the up sweep
+set t_up   = $&t_up
+set t_back = $&t_back
+set t_down = $&t_down
+set rate   = $&rate
+let t_stop = t_down + 350e-9
+set t_stop = $&t_stop
 save v(ring) v(vdd_ring)
 
 stop when time > 170n
@@ -115,12 +127,12 @@ alterparam fc = $&f_centre
 alterparam sweep = 1
 reset
 save v(ring)
-tran 1p 1100n 0 8p
+tran 1p $t_stop 0 8p
 let ring = v(ring) - $half
 wrdata sweep.txt ring
-echo "rate_hz_per_s = 200e12" >> record.txt
-echo "up_start_s = 250e-9" >> record.txt
-echo "up_stop_s = 600e-9" >> record.txt
-echo "down_start_s = 750e-9" >> record.txt
+echo "rate_hz_per_s = $rate" >> record.txt
+echo "up_start_s = $t_up" >> record.txt
+echo "up_stop_s = $t_back" >> record.txt
+echo "down_start_s = $t_down" >> record.txt
 .endc
 .end
