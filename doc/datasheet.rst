@@ -79,7 +79,7 @@ The front end is specified over the conditions in the following table.
      - 2.44 GHz
      - 2.48 GHz
    * - Input power, 50 ohm source
-     - -80 dBm
+     - -60 dBm
      - -55 dBm
      - -40 dBm
    * - IREF
@@ -90,6 +90,53 @@ The front end is specified over the conditions in the following table.
      - 0 pF
      - 2 pF
      - 2 pF
+
+The minimum input power is the lowest level at which the project's runs show lock at every corner for any centring error that the code leaves, which is about half the step between codes, up to 4.5 MHz at the fast corners. At -60 dBm the whole circuit holds lock with the tone 4.5 MHz to either side of the code's centre at tt, ss_hot, ss_cold, ff_cold and ss_hot_low_x, with 0.0073 cycles of drift or less against 0.05, and the model's lock range is 12.1 MHz at ss_hot to 35.0 MHz at ff_cold (ber bench of the sign-off run). The lock range falls with the tone by Adler's relation, to 1.2 to 3.5 MHz at -80 dBm in the model, under the step between codes, so lock below -60 dBm hangs on the centring error that the search happens to leave, which the code can't promise. With a 2.44 GHz tone and the code that each corner's search chooses, the whole circuit drifts as the following table shows, with a miss of the 0.05 cycles of lock in bold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 15 15 15 15
+
+   * - Corner
+     - Code, centring error
+     - -60 dBm
+     - -65 dBm
+     - -70 dBm
+     - -80 dBm
+   * - tt
+     - 43, -3.36 MHz
+     - 0.0008
+     - 0.0063
+     - **0.34**
+     - **0.33**
+   * - ss_hot
+     - 83, -1.01 MHz
+     - 0.0013
+     - 0.0069
+     - 0.021
+     - 0.0052
+   * - ss_cold
+     - 96, 0.57 MHz
+     - 0.0014
+     - 0.0048
+     - 0.021
+     - **0.084**
+   * - ff_cold
+     - 27, 3.64 MHz
+     - 0.0003
+     - 0.0007
+     - 0.0035
+     - **0.42**
+   * - ss_hot_low_x
+     - 82, -0.01 MHz
+     - 0.0011
+     - 0.0065
+     - 0.023
+     - **0.053**
+
+At tt, a 2.44 GHz tone at -70 or -80 dBm does not hold lock with the code that the search chooses, whose centre lies 3.36 MHz off, while at ss, 1.62 V and 70 C, 1.01 MHz off, it holds down to -80 dBm. At -80 dBm lock is missed at ss_hot_low_x even 0.01 MHz from the code's centre. The runs of this section are copies of the lock bench's deck with the tone's level, its frequency or the code set, outside CI, on the circuits of the sign-off run with the extracted core.
+
+The code centres the ring only at the supply and temperature at which it was chosen, so it must be chosen again after either moves. A code held from 1.8 V does not hold lock at 1.62 V. At tt and 27 C the search chooses code 43 at 1.8 V, where twice the free-running frequency is 2.437 GHz. Held at 1.62 V that code gives 2.351 GHz, 86 MHz lower, and a 2.44 GHz tone at -55 dBm drifts 8.8 cycles against 0.05; held at 1.98 V it gives 2.410 GHz, and the tone drifts 2.0 cycles. The search chooses code 55 at 1.62 V and 47 at 1.98 V. From -20 to 70 C at a fixed code the ring moves by 1.19 to 2.23% (29 to 54 MHz at 2.44 GHz, the drift row of section 4.2), more than half the -55 dBm lock range of 21 to 62 MHz at every locked corner.
 
 4. Electrical characteristics
 =============================
@@ -673,7 +720,7 @@ The front-end SNR is 0.8 G x 0.25 MHz (the deviation of h 0.5 at 1 Mb/s, with 0.
 8. Crossings and lock edges
 ===========================
 
-Each block's shortest bench was run at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). The LNA, balun and mixer rows come from commit 6aa06c2, whose LNA, balun and mixer are those of the sign-off run, and the ring's row from the circuits of commit a3b413a. The results are given in the following table, failures included.
+Each block's shortest bench was run on nominal circuits, without mismatch, at the sixteen crossings of process, supply, temperature and passives (`make crossings`, outside CI). The LNA, balun and mixer rows come from commit 6aa06c2, whose LNA, balun and mixer are those of the sign-off run, and the ring's row from the circuits of commit a3b413a. The results are given in the following table, failures included.
 
 .. list-table::
    :header-rows: 1
@@ -774,7 +821,7 @@ The largest range over the smallest is 2.72 at the locked corners against 1.75, 
 9. Mismatch
 ===========
 
-The LO leakage row was run on ten fixed-seed mismatch samples at tt with the extracted core. Every sample found a centring code, and the results are given in the following table.
+The LO leakage row was run on ten fixed-seed mismatch samples at tt with the extracted core. Every sample found a centring code for 2.44 GHz at tt, and the results are given in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -795,6 +842,8 @@ The LO leakage row was run on ten fixed-seed mismatch samples at tt with the ext
    * - Twice the free-running frequency at code 64, sigma of 10 samples (ring_mismatch block run of bench/block/ring.toml, outside CI, extracted ring, the circuits of the sign-off run)
      - **5.2%**
      - 1.3% (budget)
+
+The band's ends were run on eight fixed-seed mismatch samples of the extracted ring with its LO balun and the DAC (ring_mismatch block run of bench/block/ring.toml with the code set, at ff_cold with the temperature set to 70 C and at ss_cold, outside CI, the circuits of the sign-off run). At ff, 1.98 V, 70 C with low passives, twice the free-running frequency at code 0 is 2.05 to 2.49 GHz, and two samples lie above 2.40 GHz, one of them at 2.49 GHz, above the whole band. At ss, 1.62 V, -20 C with high passives, code 127 gives 2.45 to 2.71 GHz, and two samples lie under 2.48 GHz. At ff, 1.98 V and 70 C code 0, and at ss, 1.62 V and -20 C code 127, can miss the 2.40 and 2.48 GHz band edges on a mismatch sample, so such a die does not reach that edge there. The span figures of sections 4 and 8 are those of nominal circuits, without mismatch.
 
 10. Curves
 ==========
@@ -841,7 +890,7 @@ The following items are not met. All but the last stand in signoff/pending, whic
 - The front-end SNR is 0.25 (ff_cold) to 0.46 (tt) against 2, so the model's BER has a floor of 0.24 to 0.39 for the front end alone and 0.12 to 0.32 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built. The raised RF drive and the narrower lock range took the SNR from 0.16 to 0.30 to 0.27 to 0.51, and M4 at 1.2 um, which holds lock at ss, 1.62 V, 70 C with low passives, widens the range and lowers it by 6 to 9% (design failures, section 5.40).
 - The -50 dBm lock range misses its budget of 45 to 80 MHz at every corner with a ratio of 1.75 or less (41.8 MHz at ss_hot, 113.9 MHz at ff_cold, ratio 2.72, section 8), after the recorded attempts on the injection path (design failures, sections 5.29 to 5.36, 5.39 and 5.40).
 - The step between neighbouring codes is 8.62 MHz at ff_cold and 8.91 MHz at ff_hot_high against the 8.5 MHz budget.
-- The sigma of the ring frequency at code 64 under mismatch is 5.2% against a budget of 1.3%, although every sample of the leakage row finds a centring code (design failures, section 5.37).
+- The sigma of the ring frequency at code 64 under mismatch is 5.2% against a budget of 1.3% (design failures, section 5.37). Every sample of the leakage row finds a centring code for 2.44 GHz at tt, but at ff, 1.98 V, 70 C two of eight samples have code 0 above 2.40 GHz, one at 2.49 GHz, and at ss, 1.62 V, -20 C two of eight have code 127 under 2.48 GHz (section 9).
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 206 uA at code 64 at tt against its 0.2 mA budget.
 - n1's low level at code 0 is 0.311 V at ff_hot_high against 0.2 V (design failures, sections 5.38 and 5.40).

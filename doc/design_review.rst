@@ -74,7 +74,7 @@ The plan was reviewed before design work by reviewers who worked concrete cases 
    * - R12
      - high
      - A current-starved ring runs at about I / (N C VDD), so with a fixed IREF a fast chip at 1.62 V has code 0 above 2.44 GHz and a slow chip at 1.98 V has code 127 below it. The locked corners pair slow with low supply and fast with high supply, where the two shifts oppose, so every row could pass while such a chip has no centring code.
-     - The poly tracking was replaced by MOS supply shares, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing: code 0 at 2.27 GHz or lower, code 127 at 2.564 GHz or higher (ss_cold).
+     - The poly tracking was replaced by MOS supply shares, and the DAC was re-centred on the extracted ring. On nominal circuits codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing: code 0 at 2.27 GHz or lower, code 127 at 2.564 GHz or higher (ss_cold).
      - The span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration, with code 0 held at ff_hot_low and ff_hot_high_x and code 127 at ss_cold_low_x and ss_hot_low_x. The code search in every whole-circuit bench.
 
 2. Findings on the first cut
@@ -99,12 +99,12 @@ The first whole circuit was reviewed from its netlists, its benches and its sign
    * - R14
      - high
      - Ring and mirrors near minimum size, about 5 fF on each ring node, so wiring and extraction pull the ring by tens of percent, and two of ten mismatch samples found no code.
-     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 5.1% over 10 samples at tt with the extracted ring, whose injection device and diode are now 0.15 um long (budget 1.3%), and every sample finds a centring code with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
+     - Ring nodes carry about 16 fF of device capacitance, and the DAC units are 0.84/2 um. The ring's mirrors are 0.25 um long for full swing, so the sigma of twice the frequency at code 64 is 5.2% over 10 samples at tt with the extracted ring, whose injection device and diode are now 0.15 um long (budget 1.3%), and every sample finds a centring code for 2.44 GHz at tt with every carry step under 2 LSB. The drawn ring's wiring (about 6 fF a node) moved the frequency by 23 to 26% against the bare devices, over the 15% budget. Both are open.
      - The ring mismatch run (bench/block/ring_mismatch.spice), the carry run (bench/block/ring_carry.spice), both at 10 samples at tt, and row lo_leak_mismatch, whose ten samples all find a code.
    * - R15
      - high
      - The tuning span moved with the corner by more than its width, and the DAC's supply tracking through a poly resistor overcorrected at 1.62 V.
-     - The poly tracking is replaced by MOS supply shares, the DAC's headroom at 1.62 V is restored, and the DAC was re-centred on the extracted ring. Codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing, with an LSB of 8.62 MHz or less at every locked corner and 8.91 MHz or less at every crossing, against the 8.5 MHz budget (open item code_step).
+     - The poly tracking is replaced by MOS supply shares, the DAC's headroom at 1.62 V is restored, and the DAC was re-centred on the extracted ring. On nominal circuits codes 0 and 127 lie beyond 2.35 and 2.54 GHz at every crossing, with an LSB of 8.62 MHz or less at every locked corner and 8.91 MHz or less at every crossing, against the 8.5 MHz budget (open item code_step).
      - Span bench at the sixteen crossings (make crossings) and the span rows of the project's design configuration. The code search in every whole-circuit bench.
    * - R16
      - medium
@@ -211,3 +211,8 @@ The signed-off design meets every row of the specification but cannot demodulate
      - Lock at -15 and +15 MHz lost at ss, 1.62 V, 70 C with low passives: 14% less tone at M15's gate.
      - M4 narrowed from 1.5 to 1.2 um.
      - Row lock_range_low_x (signoff/crossing.toml); make lock-edges sweeps there.
+   * - R31
+     - medium
+     - Claimed beyond the runs: lock under -60 dBm, band edges under mismatch, a code held over supply.
+     - Input minimum -60 dBm; claims narrowed; re-choosing the code stated.
+     - Lock and ring_mismatch runs named in Lirlock datasheet, sections 3 and 9.

@@ -40,7 +40,7 @@ The datasheet (doc/datasheet.rst) is the full statement of the design's figures,
 | Start-up tail before the chain's step (project) | at most 2% of the step | 0.35% | ss_cold | extracted core |
 | GFSK eye, model against the transistors (project) | within 2 dB | 0.02 dB | tt only | model and extracted core |
 
-That run ended SIGNOFF OPEN for the whole circuit (signoff/lirlock.toml) only on the front-end SNR, whose item stands in signoff/pending, with every binding row of the specification met at every corner, the drift row met, and both planted circuit faults caught. It ended SIGNOFF PASS for the GFSK configuration (signoff/gfsk.toml), for each drawn cell and for the crossing configuration (signoff/crossing.toml), which holds the lock row at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml) only on the baseband noise. Twice the ring's free-running frequency is 2.27 GHz or lower at code 0 and 2.56 GHz or higher at code 127 at every crossing. CI prints signoff/pending, which holds every item still missed, each with its best figure and the attempts made.
+That run ended SIGNOFF OPEN for the whole circuit (signoff/lirlock.toml) only on the front-end SNR, whose item stands in signoff/pending, with every binding row of the specification met at every corner, the drift row met, and both planted circuit faults caught. It ended SIGNOFF PASS for the GFSK configuration (signoff/gfsk.toml), for each drawn cell and for the crossing configuration (signoff/crossing.toml), which holds the lock row at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner, and SIGNOFF OPEN for the project's own design rows (signoff/design.toml) only on the baseband noise. On nominal circuits, twice the ring's free-running frequency is 2.27 GHz or lower at code 0 and 2.56 GHz or higher at code 127 at every crossing, but a mismatch sample can miss a band edge at the extreme crossings (Lirlock datasheet, section 9). CI prints signoff/pending, which holds every item still missed, each with its best figure and the attempts made.
 
 Stage 1's own starving device M4 is 1.2 um wide, so that the injection device M15 carries enough of stage 1's fall to hold lock 15 MHz to either side of the code's centre at ss, 1.62 V, 70 C with the resistors and capacitors at their low corner, where the tone at M15's gate is 14% less than at ss_hot (Lirlock design failures, section 5.40). The front end still cannot receive data, because the mixer's own baseband noise is two to four times the signal at every input level (section 4.1).
 
