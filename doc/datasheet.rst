@@ -890,7 +890,7 @@ The following items are not met. All but the last stand in signoff/pending, whic
 - The front-end SNR is 0.25 (ff_cold) to 0.46 (tt) against 2, so the model's BER has a floor of 0.24 to 0.39 for the front end alone and 0.12 to 0.32 behind the slicer's planned pole at every input level. It is set by the baseband noise, 282 to 330 nV/rtHz (estimate) against the project's 36, whose largest part is the RF pair's flicker noise. Three recorded reworks of the NMOS pair and seven trials of a folded PMOS pair left it out of reach (design failures, sections 4.11 and 4.12), and the switching mixer that moves the RF device's baseband noise to 2.44 GHz is planned with its budget (Lirlock switching mixer plan) but not built. The raised RF drive and the narrower lock range took the SNR from 0.16 to 0.30 to 0.27 to 0.51, and M4 at 1.2 um, which holds lock at ss, 1.62 V, 70 C with low passives, widens the range and lowers it by 6 to 9% (design failures, section 5.40).
 - The -50 dBm lock range misses its budget of 45 to 80 MHz at every corner with a ratio of 1.75 or less (41.8 MHz at ss_hot, 113.9 MHz at ff_cold, ratio 2.72, section 8), after the recorded attempts on the injection path (design failures, sections 5.29 to 5.36, 5.39 and 5.40).
 - The step between neighbouring codes is 8.62 MHz at ff_cold and 8.91 MHz at ff_hot_high against the 8.5 MHz budget.
-- The sigma of the ring frequency at code 64 under mismatch is 5.2% against a budget of 1.3% (design failures, section 5.37). Every sample of the leakage row finds a centring code for 2.44 GHz at tt, but at ff, 1.98 V, 70 C two of eight samples have code 0 above 2.40 GHz, one at 2.49 GHz, and at ss, 1.62 V, -20 C two of eight have code 127 under 2.48 GHz (section 9).
+- The sigma of the ring frequency at code 64 under mismatch is 5.2% against a budget of 1.3% (design failures, section 5.37). Every sample of the leakage row finds a centring code for 2.44 GHz at tt, but at ff, 1.98 V, 70 C two of eight samples have code 0 above 2.40 GHz, one at 2.49 GHz, and at ss, 1.62 V, -20 C two of eight have code 127 under 2.48 GHz (section 9, and design failures, section 5.41).
 - The drawn ring's wiring slows it by 23 to 26% against its bare devices, against a budget of 15%.
 - The ring draws 206 uA at code 64 at tt against its 0.2 mA budget.
 - n1's low level at code 0 is 0.311 V at ff_hot_high against 0.2 V (design failures, sections 5.38 and 5.40).

@@ -274,6 +274,9 @@ Each failure met in design is kept here with its cause and its fix, by block.
 
    At 1.0 um the range widened at tt and ss_hot by about a tenth and took the SNR there down by 14 and 12%, so it was not kept. M4 is 1.2 um: the lock holds at ss_hot_low_x, the SNR falls by 6 to 9% at the locked corners, the spread of the ranges narrows, code 127 stays above 2.54 GHz, and the ring's mismatch sigma (5.17%), step per code (8.91 MHz at most), current (206 uA) and n1's low level (0.311 V at ff_hot_high) move by 7% or less.
 
+5.41 Band edges missed on mismatch samples at the extreme crossings
+   On eight fixed-seed mismatch samples of the extracted ring with its LO balun and the DAC (ring_mismatch on bench/block/ring.toml with the code set, circuits of commit a3b413a), code 0 at ff, 1.98 V, 70 C gives 2.05 to 2.49 GHz, two samples above 2.40 GHz and one above the whole band, and code 127 at ss, 1.62 V, -20 C gives 2.45 to 2.71 GHz, two samples under 2.48 GHz. The span rows hold codes 0 and 127 only on nominal circuits, 0.13 and 0.08 GHz past the band, and the ring's mismatch (5.37) spreads both ends by 87 to 161 MHz of sigma. No fix is made yet: it waits on the ring's mismatch (open item ring_mismatch), and the Lirlock datasheet, section 9, states the miss.
+
 6. Whole circuit
 ================
 
