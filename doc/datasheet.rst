@@ -141,7 +141,7 @@ The code centres the ring only at the supply and temperature at which it was cho
 4. Electrical characteristics
 =============================
 
-Every figure below comes from the sign-off run of commit a3b413a (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit f00ba9f, whose model ring run writes its sweep times from the source's own parameters, gave every figure the same. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
+Every figure below comes from the sign-off run of commit a3b413a (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it) unless its run column names another. The run of commit f00ba9f, whose model ring run writes its sweep times from the source's own parameters, and that of commit f300803, which changed only documents, gave every figure the same. The code search centres the ring before every whole-circuit run, so each of those figures is taken at the code that the corner's own search chose. A miss is shown in bold and stands in the open items of section 11.
 
 4.1 Schematic
 -------------

@@ -17,7 +17,7 @@ Lirlock is a 2.4 GHz injection-locked GFSK demodulator front end in SKY130, for 
 
 ## 1. Results
 
-The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows and the project's demodulation rows from the sign-off run of commit a3b413a (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner. The run of commit f00ba9f gave every figure the same.
+The datasheet (doc/datasheet.rst) is the full statement of the design's figures, with one table of electrical characteristics for each netlist source (schematic, extracted layout, model), the noise, lock and power budgets block by block, the area, the crossings, the mismatch results and the curves. The following table summarises the specification's rows and the project's demodulation rows from the sign-off run of commit a3b413a (`bash .ci/run` in a clean clone with an empty HOME, as CI runs it), each at its worst corner. The runs of commits f00ba9f and f300803 gave every figure the same.
 
 | Row | Limit | Worst figure | Corner | Source |
 | --- | --- | --- | --- | --- |
@@ -140,7 +140,7 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with its venv mo
 
 ## 7. Run time
 
-The CI run of commit a3b413a, in a clean clone, took 40 min 34 s of wall time on 8 cores and about 295 CPU-minutes, inside the 45 minutes that CI aims at. The CI run of commit f00ba9f, whose circuits and benches give the same figures, took 43 min 9 s with nothing else on the machine. The ring's span at the sixteen crossings and the front_rf runs, outside CI and at the lowest scheduling priority, shared the machine for about half of that time. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core; the crossing configuration's two lock runs, about 17 minutes in all, end well before the whole circuit's. The time of each bench in that run, one thread for each ngspice run, is given in the following table.
+The CI run of commit a3b413a, in a clean clone, took 40 min 34 s of wall time on 8 cores and about 295 CPU-minutes, inside the 45 minutes that CI aims at. The CI run of commit f00ba9f, whose circuits and benches give the same figures, took 43 min 9 s with nothing else on the machine, and that of commit f300803, which changed only documents, 42 min 4 s, also alone, with every figure the same. The ring's span at the sixteen crossings and the front_rf runs, outside CI and at the lowest scheduling priority, shared the machine for about half of that time. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core; the crossing configuration's two lock runs, about 17 minutes in all, end well before the whole circuit's. The time of each bench in that run, one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
