@@ -91,7 +91,7 @@ The front end is specified over the conditions in the following table.
      - 2 pF
      - 2 pF
 
-The minimum input power is the lowest level at which the project's runs show lock at every corner for any centring error that the code leaves, which is about half the step between codes, up to 4.5 MHz at the fast corners. At -60 dBm the whole circuit holds lock with the tone 4.5 MHz to either side of the code's centre at tt, ss_hot, ss_cold, ff_cold and ss_hot_low_x, with 0.0073 cycles of drift or less against 0.05, and the model's lock range is 12.1 MHz at ss_hot to 35.0 MHz at ff_cold (ber bench of the sign-off run). The lock range falls with the tone by Adler's relation, to 1.2 to 3.5 MHz at -80 dBm in the model, under the step between codes, so lock below -60 dBm hangs on the centring error that the search happens to leave, which the code can't promise. With a 2.44 GHz tone and the code that each corner's search chooses, the whole circuit drifts as the following table shows, with a miss of the 0.05 cycles of lock in bold.
+The minimum input power is the lowest level at which the project's runs show lock at every corner for any centring error that the code leaves, which is about half the step between codes, up to 4.5 MHz at the fast corners. At -60 dBm the whole circuit holds lock with the tone 4.5 MHz to either side of the code's centre at tt, ss_hot, ss_cold, ff_cold and ss_hot_low_x, with a worst 200 ns drift of 0.0073 cycles or less against 0.05, and the model's lock range is 12.1 MHz at ss_hot to 35.0 MHz at ff_cold (ber bench of the sign-off run of commit a3b413a). The lock range falls with the tone by Adler's relation, to 1.2 to 3.5 MHz at -80 dBm in the model, under the step between codes, so lock below -60 dBm hangs on the centring error that the search happens to leave, which the code can't promise. With a 2.44 GHz tone and the code that each corner's search chooses, the whole circuit drifts as the following table shows, with a miss of the 0.05 cycles of lock in bold.
 
 .. list-table::
    :header-rows: 1
@@ -134,9 +134,9 @@ The minimum input power is the lowest level at which the project's runs show loc
      - 0.023
      - **0.053**
 
-At tt, a 2.44 GHz tone at -70 or -80 dBm does not hold lock with the code that the search chooses, whose centre lies 3.36 MHz off, while at ss, 1.62 V and 70 C, 1.01 MHz off, it holds down to -80 dBm. At -80 dBm lock is missed at ss_hot_low_x even 0.01 MHz from the code's centre. The runs of this section are copies of the lock bench's deck with the tone's level, its frequency or the code set, outside CI, on the circuits of the sign-off run with the extracted core.
+At tt, a 2.44 GHz tone at -70 or -80 dBm does not hold lock with the code that the search chooses, whose centre lies 3.36 MHz off, while at ss, 1.62 V and 70 C, 1.01 MHz off, it holds down to -80 dBm. At -80 dBm lock is missed at ss_hot_low_x even 0.01 MHz from the code's centre. The whole-circuit runs of this section are copies of the lock bench's deck with the tone's level, its frequency or the code set, outside CI, on the circuits of commit a3b413a with the extracted core.
 
-The code centres the ring only at the supply and temperature at which it was chosen, so it must be chosen again after either moves. A code held from 1.8 V does not hold lock at 1.62 V. At tt and 27 C the search chooses code 43 at 1.8 V, where twice the free-running frequency is 2.437 GHz. Held at 1.62 V that code gives 2.351 GHz, 86 MHz lower, and a 2.44 GHz tone at -55 dBm drifts 8.8 cycles against 0.05; held at 1.98 V it gives 2.410 GHz, and the tone drifts 2.0 cycles. The search chooses code 55 at 1.62 V and 47 at 1.98 V. From -20 to 70 C at a fixed code the ring moves by 1.19 to 2.23% (29 to 54 MHz at 2.44 GHz, the drift row of section 4.2), more than half the -55 dBm lock range of 21 to 62 MHz at every locked corner.
+The code centres the ring only at the supply and temperature at which it was chosen, so it must be chosen again after either moves. A code held from 1.8 V does not hold lock at 1.62 V. At tt and 27 C the search chooses code 43 at 1.8 V, where twice the free-running frequency is 2.437 GHz. Held at 1.62 V that code gives 2.351 GHz, 86 MHz lower, and a 2.44 GHz tone at -55 dBm drifts 8.8 cycles against 0.05; held at 1.98 V it gives 2.410 GHz, and the tone drifts 2.0 cycles. The search chooses code 55 at 1.62 V and 47 at 1.98 V. From -20 to 70 C at a fixed code the ring moves by 1.19 to 2.23% (29 to 54 MHz at 2.44 GHz, the drift row of section 4.2), more than half the model's -55 dBm lock range of 21 to 62 MHz at every locked corner.
 
 4. Electrical characteristics
 =============================
