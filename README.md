@@ -140,7 +140,7 @@ The tools are ngspice, xschem, Magic, netgen, KLayout, Python 3 with its venv mo
 
 ## 7. Run time
 
-The CI run of commit a3b413a, in a clean clone, took 40 min 34 s of wall time on 8 cores and about 295 CPU-minutes, inside the 45 minutes that CI aims at. The CI run of commit f00ba9f, whose circuits and benches give the same figures, took 43 min 9 s with nothing else on the machine, and that of commit f300803, which changed only documents, 42 min 4 s, also alone, with every figure the same. The ring's span at the sixteen crossings and the front_rf runs, outside CI and at the lowest scheduling priority, shared the machine for about half of that time. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core; the crossing configuration's two lock runs, about 17 minutes in all, end well before the whole circuit's. The time of each bench in that run, one thread for each ngspice run, is given in the following table.
+The CI run of commit a3b413a, in a clean clone, took 40 min 34 s of wall time on 8 cores and about 295 CPU-minutes, inside the 45 minutes that CI aims at. The ring's span at the sixteen crossings and the front_rf runs, outside CI and at the lowest scheduling priority, shared the machine for about half of that time. The CI run of commit f00ba9f, whose circuits and benches give the same figures, took 43 min 9 s with nothing else on the machine, and that of commit f300803, which changed only documents, 42 min 4 s, also alone, with every figure the same. The whole circuit's configuration runs on six cores and the GFSK configuration on two, both from the start, with the other configurations beside them on one core; the crossing configuration's two lock runs, about 17 minutes in all, end well before the whole circuit's. The time of each bench in that run, one thread for each ngspice run, is given in the following table.
 
 | Bench | Time a run | Runs in CI |
 | --- | --- | --- |
